@@ -1,0 +1,38 @@
+# ==============================================================================
+# waves.py    Reader of ngspice wrdata tables
+# ==============================================================================
+"""Tables written by ngspice with `set wr_singlescale` and `set wr_vecnames`."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    """A waveform file that is missing, garbled or too short."""
+
+
+def read(path, names=()):
+    """{vector name: numpy array} of one wrdata file, checked for the names asked."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"no waveform file {path}")
+    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise WaveError(f"{path} holds no waveform")
+    header = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise WaveError(f"{path} is garbled: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise WaveError(f"{path} has rows of another width than its header")
+    if not np.all(np.isfinite(rows)):
+        raise WaveError(f"{path} holds a value that is not finite")
+    waves = {name.lower(): rows[:, index] for index, name in enumerate(header)}
+    if np.any(np.diff(waves[header[0].lower()]) <= 0):
+        raise WaveError(f"{path}: time does not rise")
+    missing = [name for name in names if name.lower() not in waves]
+    if missing:
+        raise WaveError(f"{path} lacks {', '.join(missing)}")
+    return waves

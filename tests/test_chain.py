@@ -1,0 +1,122 @@
+# ==============================================================================
+# test_chain.py    Release and regulation figures of the chain bench
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from leprect import chain, waves
+
+STEP = 1e-9
+
+
+def run(release=300e-9, fall=None, vout_end=1.2, load=100e-6, por_start=0.0, bias_start=0.25e-6, stop=1.8e-6, rf_on=20e-9):
+    """A made-up run: RF on, por_n rising at the release, vout settling to vout_end."""
+    time = np.arange(0, stop + STEP / 2, STEP)
+    por = np.where(time >= release, 1.2, por_start)
+    if fall is not None:
+        por = np.where(time >= fall, 0.0, por)
+    vout = np.where(time < release + 200e-9, 1.1, vout_end)
+    current = np.where(por >= 0.6, load, 0.0)
+    envelope = np.clip((time - rf_on) / 10e-9, 0, 1)
+    bias = np.full_like(time, 0.25e-6)
+    bias[0] = bias_start
+    return {"time": time, "v(vout)": vout, "v(por_n)": por, "iload": current, "v(env)": envelope, "ibias": bias}
+
+
+def write(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_ready_time_counts_from_rf_on():
+    found = chain.figures(run())
+    assert found["t_ready_us"] == pytest.approx(0.5 - 0.02 + 0.001, abs=2e-3)
+    assert found["vout_v"] == pytest.approx(1.2)
+
+
+def test_later_settling_gives_a_later_ready_time():
+    early = chain.figures(run(release=300e-9))["t_ready_us"]
+    late = chain.figures(run(release=900e-9))["t_ready_us"]
+    assert late == pytest.approx(early + 0.6, abs=2e-3)
+
+
+def test_output_outside_window_keeps_vout_but_not_ready():
+    found = chain.figures(run(vout_end=1.26))
+    assert found["vout_v"] == pytest.approx(1.26)
+    assert "t_ready_us" not in found
+
+
+def test_por_that_falls_after_release_withholds_both():
+    with pytest.raises(chain.Withheld, match="falls again"):
+        chain.figures(run(fall=1.2e-6))
+
+
+def test_load_switched_off_withholds_both():
+    with pytest.raises(chain.Withheld, match="load"):
+        chain.figures(run(load=0.5e-6))
+
+
+def test_load_current_sign_does_not_matter():
+    assert chain.figures(run(load=-100e-6))["vout_v"] == pytest.approx(1.2)
+
+
+def test_por_high_at_start_withholds():
+    with pytest.raises(chain.Withheld, match="reset"):
+        chain.figures(run(por_start=1.2))
+
+
+def test_dead_bias_at_start_withholds():
+    with pytest.raises(chain.Withheld, match="bias"):
+        chain.figures(run(bias_start=0.01e-6))
+
+
+def test_no_release_withholds():
+    with pytest.raises(chain.Withheld, match="never rises"):
+        chain.figures(run(release=5e-6))
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    path = tmp_path / "chain.txt"
+    write(path, run())
+    assert chain.main(["chain", str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "t_ready_us = " in printed and "vout_v = 1.2" in printed
+
+
+def test_main_prints_no_figure_when_withheld(tmp_path, capsys):
+    path = tmp_path / "chain.txt"
+    write(path, run(fall=1.2e-6))
+    chain.main(["chain", str(path)])
+    printed = capsys.readouterr().out
+    assert "vout_v =" not in printed and "t_ready_us =" not in printed
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(waves.WaveError):
+        chain.main(["chain", str(tmp_path / "absent.txt")])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "chain.txt"
+    path.write_text("time v(vout) v(por_n) iload v(env) ibias\n0 1.2 0 0 0 x\n1e-9 1.2 0 0 0 1\n2e-9 1 1 1 1 1\n")
+    with pytest.raises(waves.WaveError):
+        chain.main(["chain", str(path)])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "chain.txt"
+    table = run()
+    del table["ibias"]
+    write(path, table)
+    with pytest.raises(waves.WaveError):
+        chain.main(["chain", str(path)])
+
+
+def test_truncated_run_fails(tmp_path):
+    path = tmp_path / "chain.txt"
+    table = {name: values[:150] for name, values in run().items()}
+    write(path, table)
+    with pytest.raises(waves.WaveError):
+        chain.main(["chain", str(path)])
