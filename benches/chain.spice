@@ -30,17 +30,18 @@ xswitch nload por_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 cdomain por_n 0 50f
 
 * start state: rail precharged, output preset, POR in reset, bias conducting
-.ic v(vrect)=1.38 v(vout)=1.2 v(por_n)=0 STARTSTATE
+.ic v(vrect)=1.38 v(vout)=1.2 v(por_n)=0
++ v(xdut.xpor.okn)=1.38 v(xdut.xpor.hold)=1.2
 
 .control
 set wr_singlescale
 set wr_vecnames
-save vrect vout por_n nload env BIASPROBE
+save vrect vout por_n nload env @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 20p {tstop} 0 20p
 
 * figures come from leprect.chain, which reads this table
 let iload = (v(vout) - v(nload))/11.9k
-let ibias = BIASEXPR
+let ibias = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
 wrdata chain.txt v(vout) v(por_n) iload v(env) ibias v(vrect)
 .endc
 .end

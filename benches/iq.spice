@@ -4,15 +4,14 @@
 * ==============================================================================
 
 .include ../cells/leprect.spice
-.include match.spice
-.include rf_source.spice
 
 .param vref=0.6
 
-* antenna present, no RF
-venv env  0 0
-xsrc sp   sn env 0 rf_source prf_dbm=0
-xmatch sp sn rfp rfn match
+* With no RF the antenna is a DC path to ground through the match's series
+* inductors. Leaving out the inductors avoids a lossless ring at 1.4 GHz
+* that holds the time step to picoseconds for no change in current.
+rantp rfp 0 60
+rantn rfn 0 60
 
 * rail and reference
 vrail vrect 0 {vdd}
@@ -26,9 +25,9 @@ cpor por_n 0 20f
 
 .control
 save vrect vout por_n i(vrail)
-tran 10n 40u
-meas tran iq_a avg i(vrail) from=30u to=40u
-meas tran vout_v avg v(vout) from=30u to=40u
+tran 10n 10u
+meas tran iq_a avg i(vrail) from=8u to=10u
+meas tran vout_v avg v(vout) from=8u to=10u
 let iq_ua = -iq_a*1e6
 echo "iq_ua = $&iq_ua"
 .endc

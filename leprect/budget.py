@@ -40,8 +40,9 @@ class Rectifier:
     devices: tuple                 # every switch of every stage
     bottom_plate: float            # F, coupling capacitors' bottom plates seen at the input
     diffusion_length: float = 0.04e-6     # m, L_diff of equation 3.4
-    leakage_per_square: dict = dataclasses.field(
-        default_factory=lambda: {"n": 1.0e-11, "p": 1.0e-13})   # A at Vgs = 0, I_so of equation 3.6
+    # I_so W/L of equation 3.6 per square, at Vgs = 0 and |Vds| = 0.6 V, typical,
+    # from the sizing tables of nfet_01v8_lvt and pfet_01v8 at L = 0.15 um
+    leakage_per_square: dict = dataclasses.field(default_factory=lambda: {"n": 1.6e-13, "p": 4.8e-13})
     lambda_sub: float = 0.1        # 1/V
 
     def cgs_on(self, device):
@@ -86,8 +87,10 @@ def read_rectifier(path=ROOT / "cells/rect.spice", bottom_plate=None):
     if not devices:
         raise ValueError(f"{path}: no switch found in rect")
     if bottom_plate is None:
+        # Bottom plates hang from rfp and rfn to vss, so across the input they
+        # add in series: a quarter of their sum on a balanced layout.
         capacitors = re.findall(r"(?im)^c\S*\s+\S+\s+\S+\s+([\d.]+)f\b.*bottom", body[1])
-        bottom_plate = sum(float(value) for value in capacitors) * 1e-15
+        bottom_plate = sum(float(value) for value in capacitors) * 1e-15 / 4
     count = sum(device.kind == "n" for device in devices) // 2
     return Rectifier(stages=max(count, 1), devices=tuple(devices), bottom_plate=bottom_plate)
 
@@ -99,11 +102,11 @@ class Conditions:
     prf_dbm: float = 0.0
     freq: float = 2.4e9
     source_resistance: float = 100.0        # ohm differential
-    input_resistance: float = 1000.0        # ohm differential, rectifier at its design point
+    input_resistance: float = 1160.0        # ohm differential, rectifier at 0 dBm, pce bench at tt
     inductor_q: float = 15.0
-    rail_current_at_design: float = 172e-6  # A into the design rail
+    rail_current_at_design: float = 336e-6  # A into the held rail, pce bench at tt
     design_rail: float = 1.45               # V
-    output_resistance: float = 6e3          # ohm, rectifier at the design point
+    output_resistance: float = 13.3e3       # ohm, pce bench at 1.40 and 1.50 V, tt
     limiter_rail: float = 1.60              # V
     quiescent: float = 6e-6                 # A
     load: float = 100e-6                    # A
