@@ -1,0 +1,68 @@
+* ==============================================================================
+* rect.spice    Two-stage cross-coupled differential bridge rectifier
+* ==============================================================================
+
+* Each stage is a bridge of a cross-coupled nfet_01v8_lvt pair and pfet_01v8
+* pair, as in "High Data-Rate, Battery-Free, Active Millimeter-Wave
+* Identification Technologies", section 3.3. The stages are stacked for DC and
+* fed in parallel for RF, each through its own MIM coupling capacitors, so the
+* input nodes of each stage find their own DC level.
+
+.subckt rect rfp rfn vrect vss
+
+* The kit's models carry no gate resistance, so the fingers are kept at 1.5
+* and 3 um to hold the real one below 50 ohm a device, drains inside.
+
+* ---------------------------------------------------------------- stage 1, vss to vmid
+
+xc1p  rfp  in1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ 1.27 pF, 14x the 89 fF that each stage node loads
+xc1n  rfn  in1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches xc1p
+
+xn1p  in1p in1n vss  vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.31 pd=7.16 ps=10.74   $ lvt, 0.13 V under nfet_01v8; sets 1.1 kohm input
+xn1n  in1n in1p vss  vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.31 pd=7.16 ps=10.74   $ matches xn1p
+xp1p  in1p in1n vmid vmid sky130_fd_pr__pfet_01v8     w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.90  $ 4x nfet for its higher Vth and lower mobility
+xp1n  in1n in1p vmid vmid sky130_fd_pr__pfet_01v8     w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.90  $ matches xp1p
+
+* stage 1 hold, bottom plate on vss
+xcmid vmid vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6   $ 10.9 pF, 6 mV ripple at 335 uA
+
+* ---------------------------------------------------------------- stage 2, vmid to vrect
+
+* The stage 2 nfets sit in an isolated p-well over deep n-well, tied to
+* vmid. On the substrate their drains would swing above the rail against a
+* body at vss, past 1.95 V at +6 dBm. The back bias they shed is worth only
+* about 0.1 point of PCE.
+
+xc2p  rfp  in2p sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ as xc1p
+xc2n  rfn  in2n sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches xc2p
+
+xn2p  in2p in2n vmid vmid  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.31 pd=7.16 ps=10.74   $ as xn1p, body on vmid
+xn2n  in2n in2p vmid vmid  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.31 pd=7.16 ps=10.74   $ matches xn2p
+xp2p  in2p in2n vrect vrect sky130_fd_pr__pfet_01v8    w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.90  $ as xp1p
+xp2n  in2n in2p vrect vrect sky130_fd_pr__pfet_01v8    w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.90  $ matches xp2p
+
+* isolated p-well and deep n-well, the n-well ring on vrect
+xdpw  vmid vrect sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50   $ p-well around xn2p and xn2n
+xddn  vss  vrect sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80   $ deep n-well with its ring
+
+* ---------------------------------------------------------------- storage
+
+xcst  vrect vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55   $ 100 pF, bottom plate on vss
+
+* ---------------------------------------------------------------- parasitics
+
+* The coupling capacitors have their bottom plates on rfp and rfn, where the
+* match drives them, so they load the stage nodes least.
+cbp1p rfp  vss 13f   $ MIM bottom plate estimate, removed when drawn
+cbp1n rfn  vss 13f   $ MIM bottom plate estimate, removed when drawn
+cbp2p rfp  vss 13f   $ MIM bottom plate estimate, removed when drawn
+cbp2n rfn  vss 13f   $ MIM bottom plate estimate, removed when drawn
+
+cwrfp rfp  vss 8f    $ wire estimate, removed when drawn
+cwrfn rfn  vss 8f    $ wire estimate, removed when drawn
+cw1p  in1p vss 3f    $ wire estimate, removed when drawn
+cw1n  in1n vss 3f    $ wire estimate, removed when drawn
+cw2p  in2p vss 3f    $ wire estimate, removed when drawn
+cw2n  in2n vss 3f    $ wire estimate, removed when drawn
+cwmid vmid vss 5f    $ wire estimate, removed when drawn
+.ends rect
