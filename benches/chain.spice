@@ -33,11 +33,13 @@ cdomain por_n 0 50f
 .ic v(vrect)=1.38 v(vout)=1.2 v(por_n)=0
 + v(xdut.xpor.okn)=1.38 v(xdut.xpor.hold)=1.2
 
+.tran 20p {tstop} 0 20p
+
 .control
 set wr_singlescale
 set wr_vecnames
 save vrect vout por_n nload env @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 20p {tstop} 0 20p
+run
 
 * figures come from leprect.chain, which reads this table
 let iload = (v(vout) - v(nload))/11.9k

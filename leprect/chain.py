@@ -24,7 +24,7 @@ from leprect import waves
 POR_HIGH = 0.6                     # V, half the nominal output
 BIAS_MIN = 0.1e-6                  # A, the bias is running
 VOUT_LOW, VOUT_HIGH = 1.152, 1.248
-LOAD_LOW, LOAD_HIGH = 90e-6, 110e-6
+LOAD_LOW = 90e-6                   # A, the load is switched in; above it the current only follows vout
 WINDOW = 100e-9                    # s, vout_v is the mean over the run's last 100 ns
 NAMES = ("time", "v(vout)", "v(por_n)", "iload", "v(env)", "ibias")
 
@@ -74,9 +74,8 @@ def figures(table):
     if not on.size:
         raise Withheld("the load never draws its current")
     start = release + int(on[0])
-    current = np.abs(load[start:])
-    if np.any((current < LOAD_LOW) | (current > LOAD_HIGH)):
-        raise Withheld(f"the load current leaves {LOAD_LOW * 1e6:g} to {LOAD_HIGH * 1e6:g} uA after the release")
+    if np.any(np.abs(load[start:]) < LOAD_LOW):
+        raise Withheld(f"the load current falls below {LOAD_LOW * 1e6:g} uA after the release")
     found = {"vout_v": _mean(time, vout, time[-1] - WINDOW)}
     ready = _held_from(high & (vout >= VOUT_LOW) & (vout <= VOUT_HIGH) & (np.abs(load) >= LOAD_LOW))
     if ready is not None:

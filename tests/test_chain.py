@@ -120,3 +120,16 @@ def test_truncated_run_fails(tmp_path):
     write(path, table)
     with pytest.raises(waves.WaveError):
         chain.main(["chain", str(path)])
+
+
+def test_load_that_drops_out_after_release_withholds_both():
+    table = run()
+    table["iload"] = np.where(table["time"] >= 1.2e-6, 20e-6, table["iload"])
+    with pytest.raises(chain.Withheld, match="load"):
+        chain.figures(table)
+
+
+def test_overshoot_at_release_does_not_hide_the_figures():
+    table = run()
+    table["iload"] = np.where((table["time"] >= 300e-9) & (table["time"] < 400e-9), 115e-6, table["iload"])
+    assert chain.figures(table)["vout_v"] == pytest.approx(1.2)
