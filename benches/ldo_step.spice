@@ -1,0 +1,46 @@
+* ldo_step: regulator output for a 10 to 100 uA load step on the Norton rail
+* ==============================================================================
+* ldo_step.spice    Undershoot of the regulator on a load step
+* ==============================================================================
+
+.include ../cells/core.spice
+.include ../cells/bias.spice
+.include ../cells/ldo.spice
+.include rail_source.spice
+
+.param vref=0.6
+
+* rail: rectifier output resistance at 0 dBm, storage and limiter in the core
+xsrc vrect 0 rail_source
+
+* antenna present, no RF
+rantp rfp 0 50
+rantn rfn 0 50
+
+* reference through its source resistance
+vrefs vrefs 0 {vref}
+rref  vrefs vref 10k
+
+xcore rfp rfn vrect vref ibl 0 core
+xbias vrect ibl ibo ibp 0 bias
+xldo  vrect vref ibo vout 0 ldo
+
+* power-on reset client of the bias, its own diode
+xmpor ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
+
+* always-on domain, 10 uA stepping to 100 uA at 30 us with 100 ns edges
+iload vout 0 pwl(0 10u 30u 10u 30.1u 100u)
+
+.ic v(vrect)={vdd} v(vout)=1.2
+
+.control
+save vrect vout
+tran 10n 60u
+meas tran vout_10 avg v(vout) from=25u to=30u
+meas tran vout_min min v(vout) from=30u to=60u
+meas tran vout_100 avg v(vout) from=55u to=60u
+meas tran vrail_v avg v(vrect) from=55u to=60u
+let undershoot_mv = 1000*(vout_10 - vout_min)
+echo "undershoot_mv = $&undershoot_mv"
+.endc
+.end
