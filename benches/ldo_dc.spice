@@ -25,10 +25,12 @@ xmpor ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=
 rload vout 0 12k
 
 .control
+* The sweeps rise from 1.0 V. Falling from 1.96 V, the 0 uA sweep at typical
+* jumped to a false solution with vout above the rail and oa at -0.89 V.
 save vrect vout xldo.oa xldo.mir xldo.bal xldo.pg @m.xldo.xmp.msky130_fd_pr__pfet_01v8[id]
 
 * ---------------------------------------------------------------- 100 uA
-dc vrail 1.96 1.0 -0.01
+dc vrail 1.0 1.96 0.01
 let ipass_ua = 1e6*@m.xldo.xmp.msky130_fd_pr__pfet_01v8[id]
 foreach rail 1.95 1.8 1.6 1.45 1.3 1.2
   meas dc oa find v(xldo.oa) at=$rail
@@ -42,11 +44,11 @@ meas dc vout_100ua_v find v(vout) at=1.45
 meas dc vout_100ua_top_v find v(vout) at=1.95
 meas dc oa_100ua_v find v(xldo.oa) at=1.45
 meas dc bal_100ua_v find v(xldo.bal) at=1.45
-meas dc vmin_rail_v when v(vout)=1.152 fall=1
+meas dc vmin_rail_v when v(vout)=1.152 rise=last
 
 * ---------------------------------------------------------------- 0 uA
 alter rload 1e12
-dc vrail 1.96 1.0 -0.01
+dc vrail 1.0 1.96 0.01
 let ipass_ua = 1e6*@m.xldo.xmp.msky130_fd_pr__pfet_01v8[id]
 foreach rail 1.95 1.8 1.6 1.45 1.3 1.2
   meas dc oa find v(xldo.oa) at=$rail

@@ -12,7 +12,12 @@
 .param iload=1e-4
 
 * rail: rectifier output resistance at 0 dBm, storage and limiter in the core
-xsrc vrect 0 rail_source
+xsrc vrect 0 rail_source idraw={idraw}
+
+* calibration hold: closed for the first operating point only
+.param idraw=108u
+vcal ncal 0 {vdd}
+rcal ncal vrect 1e12
 
 * antenna present, no RF
 rantp rfp 0 50
@@ -37,7 +42,17 @@ xmpor ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=
 iload vout 0 {iload}
 
 .control
-save vrect vout vref_ldo xldo.fb xldo.oa xldo.pg
+save vrect vout vref_ldo xldo.fb xldo.oa xldo.pg vcal#branch
+
+* Norton calibration: hold the rail at vdd, read the draw, open the hold
+let idraw_now = 108u
+alter rcal r=1e-3
+op
+let draw = idraw_now - i(vcal)
+let idraw_new = draw + 100u - @iload[dc]
+alterparam idraw = $&idraw_new
+reset
+alter rcal r=1e12
 op
 print v(vrect) v(vout) v(xldo.oa) v(xldo.pg)
 ac dec 40 10 1e9

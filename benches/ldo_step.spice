@@ -11,7 +11,12 @@
 .param vref=0.6
 
 * rail: rectifier output resistance at 0 dBm, storage and limiter in the core
-xsrc vrect 0 rail_source
+xsrc vrect 0 rail_source idraw={idraw}
+
+* calibration hold: closed for the first operating point only
+.param idraw=108u
+vcal ncal 0 {vdd}
+rcal ncal vrect 1e12
 
 * antenna present, no RF
 rantp rfp 0 50
@@ -34,7 +39,16 @@ iload vout 0 pwl(0 10u 30u 10u 30.1u 100u)
 .ic v(vrect)={vdd} v(vout)=1.2
 
 .control
-save vrect vout
+save vrect vout vcal#branch
+let idraw_now = 108u
+* Norton calibration: hold the rail at vdd, read the draw, open the hold
+alter rcal r=1e-3
+op
+let draw = idraw_now - i(vcal)
+let idraw_new = draw + 100u - 10u
+alterparam idraw = $&idraw_new
+reset
+alter rcal r=1e12
 tran 10n 60u
 meas tran vout_10 avg v(vout) from=25u to=30u
 meas tran vout_min min v(vout) from=30u to=60u

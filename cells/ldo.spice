@@ -9,10 +9,15 @@
 * not the intrinsic gain.
 
 * Compensation. The 200 pF output pole is dominant. xrz and xcc cut the OTA
-* gain to about 4 above 400 kHz, so crossover stays near 1 MHz at 100 uA.
-* The sense diode xms loads the pass gate in proportion to the load. Its
-* current raises the follower pole and its conductance lowers the follower
-* gain at full load.
+* gain to about 2.5 above 360 kHz, so crossover at 100 uA stays between 0.15
+* and 0.7 MHz over the corners.
+
+* Headroom. At ss, -20 C and a 1.45 V rail the stack is the OTA output
+* (0.21 V), the low-Vt follower (0.37 V) and the pass (0.87 V).
+
+* The pass gate has no sense diode. In dropout such a diode conducts tens of
+* uA through the follower, and a rail fed through the rectifier's output
+* resistance then settles near 1.05 V with the regulator held in dropout.
 
 .subckt ldo vrect vref ibo vout vss
 
@@ -25,7 +30,7 @@ xmrs bal  ibo  vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=4 ad=0.73 as=0.73 pd=5.5
 * ---------------------------------------------------------------- balance replica
 
 xmsr sx   sx   vrect vrect sky130_fd_pr__pfet_01v8 w=5.4 l=0.18 ad=1.57 as=1.57 pd=11.38 ps=11.38  $ pass at its 100 uA density
-xmfr bal  bal  sx    sx    sky130_fd_pr__pfet_01v8 w=46  l=0.18 ad=13.3 as=13.3 pd=92.6 ps=92.6    $ follower at its 100 uA density
+xmfr bal  bal  sx    sx    sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 nf=20 ad=20.3 as=22.3 pd=140 ps=155  $ follower at its 100 uA density
 
 * ---------------------------------------------------------------- OTA
 
@@ -35,14 +40,13 @@ xma  mir  mir  vrect vrect sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 xmo  oa   mir  vrect vrect sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xma
 
 xrd  oa   bal  vss sky130_fd_pr__res_xhigh_po w=0.35 l=82   $ 600 kohm, sets the OTA gain near 15
-xrz  oa   lag  vss sky130_fd_pr__res_xhigh_po w=0.35 l=41   $ 300 kohm, high-frequency gain near 4
-xcc  lag  vss  sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ 1.5 pF, lag zero near 360 kHz
+xrz  oa   lag  vss sky130_fd_pr__res_xhigh_po w=0.35 l=20.5 $ 150 kohm, high-frequency gain near 2.5
+xcc  lag  vss  sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ 2.9 pF, lag zero near 360 kHz
 
 * ---------------------------------------------------------------- follower and pass
 
-xmf  vss  oa   pg   pg    sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=30 ad=43.5 as=46.4 pd=300 ps=321  $ well on source; wide for headroom; L 0.18 keeps it off at ff, 85 C
+xmf  vss  oa   pg   pg    sky130_fd_pr__pfet_01v8_lvt w=350 l=0.5 nf=50 ad=50.8 as=52.8 pd=350 ps=365  $ low Vt, well on source; L 0.5 lets it turn off at ff, 85 C
 xmpu pg   mir  vrect vrect sky130_fd_pr__pfet_01v8 w=5.7 l=4 ad=1.65 as=1.65 pd=11.98 ps=11.98    $ pull-up, 1.25 uA at balance
-xms  pg   pg   vrect vrect sky130_fd_pr__pfet_01v8 w=21.6 l=0.18 ad=6.26 as=6.26 pd=43.78 ps=43.78  $ sense diode, pass / 50
 xmp  vout pg   vrect vrect sky130_fd_pr__pfet_01v8 w=1080 l=0.18 nf=108 ad=156.6 as=159.5 pd=1080 ps=1101  $ 6000 squares, 100 uA at 1.45 V, typical; leaks 20 nA at ff, 85 C
 
 * ---------------------------------------------------------------- divider and output
