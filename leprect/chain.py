@@ -86,6 +86,8 @@ def figures(table):
 def main(argv):
     path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."), "chain.txt")
     table = waves.read(path, NAMES)
+    print(f"por_n_t0_v = {table['v(por_n)'][0]:.6g}")
+    print(f"iref_t0_ua = {abs(table['ibias'][0]) * 1e6:.6g}")
     try:
         found = figures(table)
     except Withheld as reason:

@@ -83,6 +83,7 @@ def test_main_prints_figures(tmp_path, capsys):
     assert chain.main(["chain", str(path)]) == 0
     printed = capsys.readouterr().out
     assert "t_ready_us = " in printed and "vout_v = 1.2" in printed
+    assert "por_n_t0_v = 0" in printed and "iref_t0_ua = 0.25" in printed
 
 
 def test_main_prints_no_figure_when_withheld(tmp_path, capsys):
