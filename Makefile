@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/leprect.toml
 PYTHON  ?= python3
-SIM     := signoff sim $(CONFIG)
+SIM     := signoff sim $(CONFIG) --samples 0
 OUT     := build/signoff
 RUNS    := build/runs
 CORNERS := tt slow fast
@@ -19,7 +19,7 @@ all: chain
 chain:
 	mkdir -p $(RUNS) plots
 	$(SIM) chain --corner tt --out $(OUT)/chain | tee $(RUNS)/chain_tt.log
-	$(PYTHON) -m leprect.plots chain $(OUT)/chain plots/chain_startup.png
+	$(PYTHON) -m leprect.plots chain $(OUT)/chain/spec/chain/tt plots/chain_startup.png
 
 # ---------------------------------------------------------------- tests
 
@@ -65,7 +65,7 @@ dr-cold-start:
 	for corner in $(CORNERS); do \
 	  $(SIM) cold_start --corner $$corner --out $(OUT)/cold_start_$$corner > $(RUNS)/cold_start_$$corner.log || exit 1; \
 	done
-	$(PYTHON) -m leprect.plots cold_start $(OUT)/cold_start_tt plots/cold_start_tt.png
+	$(PYTHON) -m leprect.plots cold_start $(OUT)/cold_start_tt/spec/cold_start/tt plots/cold_start_tt.png
 
 dr-lim-leak:
 	mkdir -p $(RUNS)

@@ -15,8 +15,8 @@
 
 * ---------------------------------------------------------------- stage 1, vss to vmid
 
-xc1p  rfp  in1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ 1.27 pF, 14x the 89 fF that each stage node loads
-xc1n  rfn  in1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches xc1p
+xc1p  in1p rfp  sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ 1.27 pF, 14x the 89 fF that each stage node loads
+xc1n  in1n rfn  sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches xc1p
 
 xn1p  in1p in1n vss  vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.31 pd=7.16 ps=10.74   $ lvt, 0.13 V under nfet_01v8; sets 1.1 kohm input
 xn1n  in1n in1p vss  vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.31 pd=7.16 ps=10.74   $ matches xn1p
@@ -33,8 +33,8 @@ xcmid vmid vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6   $ 10.9 pF, 6 mV rippl
 * body at vss, past 1.95 V at +6 dBm. The back bias they shed is worth only
 * about 0.1 point of PCE.
 
-xc2p  rfp  in2p sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ as xc1p
-xc2n  rfn  in2n sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches xc2p
+xc2p  in2p rfp  sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ as xc1p
+xc2n  in2n rfn  sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches xc2p
 
 xn2p  in2p in2n vmid vmid  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.31 pd=7.16 ps=10.74   $ as xn1p, body on vmid
 xn2n  in2n in2p vmid vmid  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.31 pd=7.16 ps=10.74   $ matches xn2p
@@ -52,7 +52,8 @@ xcst  vrect vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55   $ 100 pF, bottom pla
 * ---------------------------------------------------------------- parasitics
 
 * The coupling capacitors have their bottom plates on rfp and rfn, where the
-* match drives them, so they load the stage nodes least.
+* match drives them, so they load the stage nodes least. Every MIM here
+* names its top plate first.
 cbp1p rfp  vss 13f   $ MIM bottom plate estimate, removed when drawn
 cbp1n rfn  vss 13f   $ MIM bottom plate estimate, removed when drawn
 cbp2p rfp  vss 13f   $ MIM bottom plate estimate, removed when drawn

@@ -1,0 +1,64 @@
+* ==============================================================================
+* lim.spice    Referenced shunt limiter with a current-mirror shunt
+* ==============================================================================
+
+* The 5T amplifier integrates the tap error on o1, which is held to vss. The
+* driver reads vrect against o1, so it also closes a fast local clamp that
+* needs no bias. The slow loop through the pair only trims o1.
+
+.subckt lim vrect vref ibl vss
+
+* ---------------------------------------------------------------- divider, vrect/2.67
+
+xru1 vrect u1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=80  $ 0.5 Mohm unit, 8 units draw 0.4 uA at 1.6 V
+xru2 u1    u2  vss sky130_fd_pr__res_xhigh_po w=0.35 l=80  $ unit
+xru3 u2    u3  vss sky130_fd_pr__res_xhigh_po w=0.35 l=80  $ unit
+xru4 u3    u4  vss sky130_fd_pr__res_xhigh_po w=0.35 l=80  $ unit
+xru5 u4    tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=80  $ unit
+xrd1 tap   d1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=80  $ unit
+xrd2 d1    d2  vss sky130_fd_pr__res_xhigh_po w=0.35 l=80  $ unit
+xrd3 d2    vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=80  $ unit
+
+* The feed-forward capacitor is a little larger than the tap pole needs. Its
+* lead of about 10 ns lowers the threshold by about 0.1 V on a 10 V/us rise
+* and by less than 0.05 V on a 0 dBm start.
+xcff tap vrect sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 50 fF, bottom plate on vrect
+
+* ---------------------------------------------------------------- 5T amplifier
+
+xmtd ibl  ibl  vss  vss   sky130_fd_pr__nfet_01v8_lvt w=2  l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ bias input diode
+xmt  tail ibl  vss  vss   sky130_fd_pr__nfet_01v8_lvt w=2  l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 250 nA tail, 1:1
+xma  o1   tap  tail vss   sky130_fd_pr__nfet_01v8_lvt w=4  l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ weak inversion, 8 um2 for offset
+xmb  md   vref tail vss   sky130_fd_pr__nfet_01v8_lvt w=4  l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ matches xma
+xmld md   md   vrect vrect sky130_fd_pr__pfet_01v8    w=2  l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ mirror diode
+xmlo o1   md   vrect vrect sky130_fd_pr__pfet_01v8    w=2  l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ matches xmld
+
+* Below the threshold xmcl returns the mirror current to the tail, so o1 waits
+* about 0.2 V under vrect instead of at the rail, at no extra current.
+xmcl tail md   o1   vrect sky130_fd_pr__pfet_01v8    w=20 l=0.5 ad=5.8  as=5.8  pd=41.2  ps=41.2   $ wide, clamps o1 near md + 0.8 V
+
+* A ramp on vrect lends the tail C dV/dt, so the amplifier keeps up with a
+* start-up ramp even before the bias runs.
+xcinj ibl vrect sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF, 2 uA at 2 V/us, bottom plate on vrect
+
+* ---------------------------------------------------------------- compensation
+
+* o1 is split 0.65 to vss and 0.35 to vrect. The part on vrect keeps the
+* driver off while a discharged rail rises before the amplifier has headroom.
+xcc1 o1 vss   sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9  $ 650 fF, sets the slow loop near 250 kHz
+xcc2 o1 vrect sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1  $ 350 fF, bottom plate on vrect
+
+* ---------------------------------------------------------------- driver and shunt
+
+xmd   g     o1  vrect vrect sky130_fd_pr__pfet_01v8   w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 50 uA at 2 mA of shunt, fed from vrect
+xrpd  g     vss vss         sky130_fd_pr__res_xhigh_po w=0.35 l=80                                   $ 0.5 Mohm, bias-free pull-down
+xmdio g     g   vss   vss   sky130_fd_pr__nfet_01v8   w=1  l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ mirror input, 1/40 of the shunt
+xmsh  vrect g   vss   vss   sky130_fd_pr__nfet_01v8   w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ 2 mA near Vgs 1.1 V, L 0.5 for leakage
+
+* ---------------------------------------------------------------- wiring
+
+cwo1  o1  vss 5f   $ wire estimate, removed when drawn
+cwg   g   vss 10f  $ wire estimate, removed when drawn
+cwtap tap vss 3f   $ wire estimate, removed when drawn
+cwmd  md  vss 3f   $ wire estimate, removed when drawn
+.ends lim

@@ -1,0 +1,151 @@
+..
+   ===========================================================================
+   design_review.rst    Findings of the plan reviews and their coverage
+   ===========================================================================
+
+=======================
+leprect design review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it,
+through three lenses (ordinary operation, limits and mode changes, budgets),
+and again later from the plan and the specification alone. Every finding was
+worked by hand as a failing case. The table below gives each case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+A run is a `signoff sim` run of the schematic unless it says otherwise, and
+its figures are in the README, section 4.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - ss, -20 C, rail 1.30 V, 100 uA: OTA floor, follower and pass need 1.45
+       to 1.6 V, so the pass gets less than its threshold.
+     - blocks rows
+     - The slow corner keeps the 1.45 V rail. The follower's well is tied to
+       its source, and the follower is a low-Vt PMOS because a pfet_01v8
+       follower and pass need about 1.6 V at ss, -20 C (three recorded
+       attempts, doc/attempts).
+     - `make dr-ldo-dc`: ldo_dc at tt, slow and fast, 1.95 to 1.2 V at 0 and
+       100 uA, printing OTA output, replica foot, pass gate and vout.
+   * - DR2
+     - The pass |Vgs| spreads 0.2 V over corners and a low-gain OTA passes it
+       to vout. The 5T balance point sits 0.7 V above what the follower needs.
+     - blocks rows
+     - OTA gain near 15 set by a resistor to a replica of pass and follower at
+       their 100 uA densities, so the balance point tracks the corner.
+     - ldo_dc (balance point at each corner); ldo_loop at 100 uA (crossover
+       and the phase of each stage at crossover).
+   * - DR3
+     - The 2.4 Mohm divider's tap pole near 11 MHz was left out of the phase
+       budget.
+     - blocks a row
+     - Feed-forward capacitor across the upper resistor; the phase of the tap
+       is printed at crossover.
+     - `make dr-ldo-loop`: ldo_loop at 100 uA at tt and fast, with the
+       resistors' body capacitance in the kit's model.
+   * - DR4
+     - A: a rail-to-gate capacitor turns the shunt on during a 0 dBm start and
+       the bias never gets its rail. B: a 0.25 uA pair is too slow for a
+       +6 dBm ramp. C: a 5T output can't pull the shunt gate to vss, so it
+       leaks at 1.45 V.
+     - blocks rows and start-up
+     - Driver fed from vrect with a bias-free pull-down; the shunt is the
+       output of a mirror whose input is the gate node, and the loop is
+       compensated to vss.
+     - clamp at every corner (row vrail_max); `make dr-cold-start` (0 dBm from
+       0 V, 5 us, at each corner, with a plot of vrect, shunt gate and bias
+       current); `make dr-lim-leak` (shunt current at 1.45 V, fast).
+   * - DR5
+     - A rail source at vdd behind 6 kohm sits 0.5 V low at 100 uA, so the LDO
+       benches drop out whatever the design.
+     - blocks a row (bench)
+     - Norton source of the rectifier's output resistance (13.3 kohm, pce bench
+       at 1.40 and 1.50 V, tt). Each LDO bench measures the draw on a held rail
+       first and sets the Norton current from it, at every corner.
+     - `make dr-ldo-step`: ldo_step at slow prints vrail_v at 100 uA.
+   * - DR6
+     - The chain starts at 1.38 V, inside the POR's hysteresis, so either POR
+       state and a dead bias are valid, and t_ready can pass with no release.
+     - false pass
+     - Initial conditions put the POR in reset. The chain's measurement
+       withholds both figures unless por_n is low and the bias reference above
+       0.1 uA at t = 0.
+     - `make dr-chain-t0` (chain at each corner prints por_n_t0_v and
+       iref_t0_ua); bias_start prints the reference from an operating point
+       with a zero guess; tests/test_chain.py.
+   * - DR7
+     - The POR's output runs from vout, so a bench of bias and POR alone never
+       releases.
+     - blocks rows (bench)
+     - The por bench holds bias, LDO with its switched 100 uA load, and POR.
+     - por at every corner and its 20 mismatch samples (rows por_release,
+       por_hyst and their mismatch rows).
+   * - DR8
+     - A 2 us chain at 2.4 GHz may cost 20 CPU-minutes a run, 500 for 25 runs.
+     - CI time
+     - One chain, pce and por run were timed at typical and CI budgeted from
+       them. Long sweeps are make targets.
+     - `make dr-timing`; the timed whole sign-off run in the README.
+   * - DR9
+     - The budget tables did not balance at the real rail and left out each
+       client's mirror branch.
+     - cosmetic
+     - The budget is computed at the real rail (the limiter's 1.60 V when there
+       is surplus), with every term, and must sum back to the available power.
+     - tests/test_budget.py.
+   * - DR10
+     - On a slowly falling rail at 100 uA, vout may leave regulation before the
+       POR's falling threshold.
+     - degrades function
+     - Planned for the corners work. The ldo_dc sweeps already give the lowest
+       regulating rail at 100 uA (1.27 V at slow), below the falling threshold.
+     - Planned: a recorded brown-out run at each corner (listed in
+       signoff/pending).
+   * - DR11
+     - At 1.95 V, 85 C and no load, the pass leaks four times the divider
+       current and vout rises past 1.248 V.
+     - blocks a row at fast
+     - The follower's bias source pulls the pass gate to the rail, and the pass
+       L is 0.18 um (22 nA with its gate at the rail).
+     - ldo_dc at fast, 0 uA, prints the pass current.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2.1
+     - A POR that watches only the rail releases the load at ss with vout far
+       below 1.2 V, because the pass can't charge 200 pF in time.
+     - blocks function
+     - A second comparator holds the release until vout is above about 1.12 V;
+       the rail thresholds are unchanged.
+     - cold_start at each corner prints vout at the release.
+   * - R2.2
+     - The clamp bench starts from an empty rail and misses the overshoot when
+       +6 dBm returns to a charged rail after a pause.
+     - false pass
+     - The clamp bench adds a 2 us RF pause and a return at +6 dBm with vout
+       charged, and vrail_max_v is the highest rail over both events.
+     - clamp at every corner (row vrail_max).
+   * - R2.3
+     - vout_v and t_ready_us can pass with the load switched off or a POR that
+       cycles.
+     - false pass
+     - The chain's measurement prints both only if por_n stays high and the
+       load draws at least 90 uA from its release to the end of the run.
+     - tests/test_chain.py; chain at every corner.
