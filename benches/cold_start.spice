@@ -56,6 +56,9 @@ meas tran gate_5u_v   find gate at=5u
 meas tran vout_5u_v   find v(vout) at=5u
 meas tran vrail_max_v max v(vrect)
 
+* vout when por_n releases the load, which must be near regulation
+meas tran vout_release_v find v(vout) when v(por_n)=0.6 rise=1
+
 * rail at which the bias reference reaches 0.1 uA
 meas tran vrail_bias_v find v(vrect) when ibias=1e-7 cross=1
 
