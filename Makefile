@@ -2,6 +2,9 @@
 # Makefile    Build, simulate and sign off the leprect front end
 # ==============================================================================
 
+SHELL       := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
 CONFIG  := signoff/leprect.toml
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG) --samples 0
@@ -29,11 +32,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@set -e; for config in signoff/*.toml; do \
+	mkdir -p build
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config | tee $(OUT)-$$(basename $$config .toml).log; \
-	  tail -n 1 $(OUT)-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	done
 
 # ---------------------------------------------------------------- sizing
@@ -50,36 +53,28 @@ dr: dr-ldo-dc dr-ldo-loop dr-cold-start dr-lim-leak dr-ldo-step dr-chain-t0 dr-t
 
 dr-ldo-dc:
 	mkdir -p $(RUNS)
-	for corner in $(CORNERS); do \
-	  $(SIM) ldo_dc --corner $$corner --out $(OUT)/ldo_dc_$$corner > $(RUNS)/ldo_dc_$$corner.log || exit 1; \
-	done
+	$(SIM) ldo_dc --corner tt,slow,fast --out $(OUT)/ldo_dc -j 3 | tee $(RUNS)/ldo_dc.log
 
 dr-ldo-loop:
 	mkdir -p $(RUNS)
-	for corner in tt fast; do \
-	  $(SIM) ldo_loop --corner $$corner --at iload=1e-4 --out $(OUT)/ldo_loop_$$corner > $(RUNS)/ldo_loop_$$corner.log || exit 1; \
-	done
+	$(SIM) ldo_loop --corner tt,fast --at iload=1e-4 --out $(OUT)/ldo_loop -j 2 | tee $(RUNS)/ldo_loop.log
 
 dr-cold-start:
 	mkdir -p $(RUNS) plots
-	for corner in $(CORNERS); do \
-	  $(SIM) cold_start --corner $$corner --out $(OUT)/cold_start_$$corner > $(RUNS)/cold_start_$$corner.log || exit 1; \
-	done
-	$(PYTHON) -m leprect.plots cold_start $(OUT)/cold_start_tt/spec/cold_start/tt plots/cold_start_tt.png
+	$(SIM) cold_start --corner tt,slow,fast --out $(OUT)/cold_start -j 3 | tee $(RUNS)/cold_start.log
+	$(PYTHON) -m leprect.plots cold_start $(OUT)/cold_start/spec/cold_start/tt plots/cold_start_tt.png
 
 dr-lim-leak:
 	mkdir -p $(RUNS)
-	$(SIM) lim_leak --corner fast --out $(OUT)/lim_leak > $(RUNS)/lim_leak_fast.log
+	$(SIM) lim_leak --corner fast --out $(OUT)/lim_leak | tee $(RUNS)/lim_leak_fast.log
 
 dr-ldo-step:
 	mkdir -p $(RUNS)
-	$(SIM) ldo_step --corner slow --out $(OUT)/ldo_step_slow > $(RUNS)/ldo_step_slow.log
+	$(SIM) ldo_step --corner slow --out $(OUT)/ldo_step_slow | tee $(RUNS)/ldo_step_slow.log
 
 dr-chain-t0:
 	mkdir -p $(RUNS)
-	for corner in $(CORNERS); do \
-	  $(SIM) chain --corner $$corner --out $(OUT)/chain_$$corner > $(RUNS)/chain_$$corner.log || exit 1; \
-	done
+	$(SIM) chain --corner tt,slow,fast --out $(OUT)/chain_t0 -j 3 | tee $(RUNS)/chain_t0.log
 
 dr-timing:
 	mkdir -p $(RUNS)
@@ -88,7 +83,7 @@ dr-timing:
 	    > $(RUNS)/time_$$bench.log 2>> $(RUNS)/timing.log || exit 1; \
 	done
 	/usr/bin/time -f "signoff run %e s wall %U s user" signoff run $(CONFIG) --out $(OUT)/time_run \
-	  > $(RUNS)/time_run.log 2>> $(RUNS)/timing.log || true
+	  > $(RUNS)/time_run.log 2>> $(RUNS)/timing.log
 	cat $(RUNS)/timing.log
 
 clean:

@@ -67,6 +67,28 @@ schematic at the corner named.
    With a 0.6 pF lag capacitor the margin at fast and 100 uA was 44 degrees.
    The capacitor was raised to 1.5 pF.
 
+2.7 Low-Vt follower leakage at the fast corner
+   A pfet_01v8_lvt follower at L 0.35 um sank 3.6 uA at ff, 85 C with its gate
+   0.18 V above its source, and vout rose to 1.79 V at no load on a 1.95 V
+   rail. The follower is now W 350 um, L 0.5 um (|Vgs| 0.414 V at ss, -20 C).
+
+2.8 Sense diode in dropout
+   The sense diode on the pass gate conducted about 70 uA through the follower
+   in dropout, and ldo_loop at fast and 100 uA settled with the rail at 1.05 V.
+   The diode was removed.
+
+2.9 Crossover after the sense diode went
+   Without the diode the follower's gain at full load rose, and crossover at
+   tt and 100 uA moved to 2.5 MHz with 42.7 degrees of margin. The lag network
+   is now 150 kohm and 2.9 pF (271 kHz, 103.7 degrees).
+
+2.10 Output overshoot while the rail ramps (open)
+   In the chain at 0 dBm, with no load before the release, vout follows the
+   rising rail to about 1.5 V, because the 1.25 uA pull-up can't hold the pass
+   gate up with a rail rising at 1.5 V/us. The release then comes with vout
+   high, and the load brings it back within about 0.7 us. No row reads this
+   peak, and it stays under the 1.8 V rating of the always-on domain.
+
 3. Power-on reset
 =================
 
@@ -86,16 +108,65 @@ schematic at the corner named.
    53.7 mV. The ramp is now 0.75 mV/us (about 2 mV of delay) and the falling
    threshold moved to 1.34 V.
 
-4. Benches
+4. Limiter and bias
+===================
+
+4.1 Slow bias start-up
+   A bias mirror of 5 x 80 um^2 with a 1/40 sense copy took 2 to 4 us to
+   start, and the reference overshot to 6.7 uA. The mirror is now W 16 L 1 with
+   a 1/8 sense copy and a 50 fF hold capacitor, and settles within 2 us.
+
+4.2 Limiter phase margin over its current range
+   With a resistive gate pull-down facing the 100 pF rail, the shunt's gm spans
+   about 40 times from 10 uA to 2 mA, and no margin could be had without
+   nanofarads. The driver now reads vrect against o1, which is held to vss, and
+   the shunt is the output of a current mirror, so crossover stays at 200 to
+   360 kHz at every current.
+
+4.3 Shunt on during a cold start
+   With o1 compensated only to vss, o1 started at 0 V and the shunt turned on at
+   0.95 V, pinning the rail at 1.08 V (the first review's DR4 case A). 0.35 pF
+   of o1's capacitance now goes to vrect, and a capacitor lends the tail
+   current on a ramp. In cold_start the shunt stays under 1 uA below 1.5 V.
+
+4.4 lim_loop feed trim diverged
+   At slow and 10 uA the trim of the rail feed diverged (rail at -0.7 V). A
+   .nodeset of 1.6 V on the rail fixed it.
+
+4.5 Clamp too slow from a charged rail (open)
+   With the rail just below the threshold, o1 rests 0.16 to 0.6 V under vrect,
+   and a 250 nA amplifier slews o1 at about 0.25 V/us, far too slowly for
+   +6 dBm, which lifts the rail from 1.6 to 1.95 V in about 35 ns. The clamp
+   reaches 2.17 to 2.36 V after an RF pause, and the whole chain overshoots to
+   about 2.08 V at 0 dBm. The attempts are recorded in doc/attempts.
+
+4.6 RF-off intervals are slow to simulate
+   With RF off, the rectifier's stages settle as latches and ngspice needs
+   about 19 Newton iterations a time point, so a literal 2 us pause ran past
+   30 minutes. The clamp's second event starts from a preset released by
+   bench switches instead.
+
+5. Benches
 ==========
 
-4.1 iq bench held to picosecond steps
+5.1 iq bench held to picosecond steps
    With no RF, the cross-coupled stages of the rectifier settle as latches and
    ring the match's inductors against the coupling capacitors near 1.4 GHz, so
    a 40 us transient took 17 minutes. The antenna is a DC path through the
    match at no RF, so the bench ties rfp and rfn to ground through 60 ohm; the
    run now takes 28 s for the same current.
 
-4.2 Transient card in the control block
+5.2 Transient card in the control block
    `tran 20p {tstop}` inside .control is not evaluated, so ngspice read TSTOP
    as zero. The chain bench now carries a .tran card and calls `run`.
+
+5.3 Norton rail off by tens of millivolts
+   A fixed Norton current set for the first regulator left the rail 35 to
+   57 mV above vdd in ldo_step once the regulator's draw changed. Each LDO bench
+   now holds the rail at vdd for a first operating point, reads the draw, and
+   sets the Norton current from it, so the rail reads vdd within 3 mV.
+
+5.4 False operating point in the regulator's DC sweep
+   A falling sweep at no load jumped to a false solution (OTA output at
+   -0.89 V, vout above the rail) where a plain operating point was sound. The
+   sweeps now rise from 1.0 V.
