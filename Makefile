@@ -59,10 +59,16 @@ dr-ldo-loop:
 	mkdir -p $(RUNS)
 	$(SIM) ldo_loop --corner tt,fast --at iload=1e-4 --out $(OUT)/ldo_loop -j 2 | tee $(RUNS)/ldo_loop.log
 
+# One corner a call: the rail comes from the RF input, so the corners' vdd
+# does not reach this deck, and sign-off takes several corners of it only
+# where a row says so.
 dr-cold-start:
 	mkdir -p $(RUNS) plots
-	$(SIM) cold_start --corner tt,slow,fast --out $(OUT)/cold_start -j 3 | tee $(RUNS)/cold_start.log
-	$(PYTHON) -m leprect.plots cold_start $(OUT)/cold_start/spec/cold_start/tt plots/cold_start_tt.png
+	pids=""; for corner in $(CORNERS); do \
+	  $(SIM) cold_start --corner $$corner --out $(OUT)/cold_start_$$corner > $(RUNS)/cold_start_$$corner.log & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid; done
+	cat $(RUNS)/cold_start_*.log
+	$(PYTHON) -m leprect.plots cold_start $(OUT)/cold_start_tt/spec/cold_start/tt plots/cold_start_tt.png
 
 dr-lim-leak:
 	mkdir -p $(RUNS)

@@ -2,9 +2,11 @@
 * lim.spice    Referenced shunt limiter with a current-mirror shunt
 * ==============================================================================
 
-* The 5T amplifier integrates the tap error on o1, which is held to vss. The
-* driver reads vrect against o1, so it also closes a fast local clamp that
-* needs no bias. The slow loop through the pair only trims o1.
+* The 5T amplifier integrates the tap error on o1. Below the threshold o1
+* rests one lvt Vgs above the mirror diode, so the driver idles about 0.4 V
+* short of turn-on and a rail step reaches it through the coupling to vss.
+* The loop capacitors sit behind 1.5 Mohm, so o1 itself carries only about
+* 0.2 pF and the amplifier slews it within tens of ns on an RF return.
 
 .subckt lim vrect vref ibl vss
 
@@ -33,9 +35,10 @@ xmb  md   vref tail vss   sky130_fd_pr__nfet_01v8_lvt w=4  l=2   ad=1.16 as=1.16
 xmld md   md   vrect vrect sky130_fd_pr__pfet_01v8    w=2  l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ mirror diode
 xmlo o1   md   vrect vrect sky130_fd_pr__pfet_01v8    w=2  l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ matches xmld
 
-* Below the threshold xmcl returns the mirror current to the tail, so o1 waits
-* about 0.2 V under vrect instead of at the rail, at no extra current.
-xmcl tail md   o1   vrect sky130_fd_pr__pfet_01v8    w=20 l=0.5 ad=5.8  as=5.8  pd=41.2  ps=41.2   $ wide, clamps o1 near md + 0.8 V
+* Below the threshold xmcl returns the mirror current into md, so o1 rests
+* near md + 0.4 V at no extra current. md is the rail less a pfet Vsg, which
+* tracks the driver over corners.
+xmcl o1   o1   md   vss   sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ wide, low Vgs at 250 nA
 
 * A ramp on vrect lends the tail C dV/dt, so the amplifier keeps up with a
 * start-up ramp even before the bias runs.
@@ -43,10 +46,15 @@ xcinj ibl vrect sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF, 2 uA at 2 V/us
 
 * ---------------------------------------------------------------- compensation
 
-* o1 is split 0.65 to vss and 0.35 to vrect. The part on vrect keeps the
-* driver off while a discharged rail rises before the amplifier has headroom.
-xcc1 o1 vss   sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9  $ 650 fF, sets the slow loop near 250 kHz
-xcc2 o1 vrect sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1  $ 350 fF, bottom plate on vrect
+* Both parts of o1 are split 0.65 to vss and 0.35 to vrect. The part on vrect
+* keeps the driver off while a discharged rail rises before the amplifier has
+* headroom. The series resistor adds a zero near 100 kHz and isolates the
+* main capacitors from fast steps.
+xrz  o1 oc    vss sky130_fd_pr__res_xhigh_po w=0.35 l=240  $ 1.5 Mohm, zero below crossover
+xcc1 oc vss   sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9  $ 650 fF, sets the slow loop
+xcc2 oc vrect sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1  $ 350 fF, bottom plate on vrect
+xcf1 o1 vss   sky130_fd_pr__cap_mim_m3_1 w=5    l=5     $ 52 fF, high-frequency part
+xcf2 o1 vrect sky130_fd_pr__cap_mim_m3_1 w=3.7  l=3.7   $ 29 fF, bottom plate on vrect
 
 * ---------------------------------------------------------------- driver and shunt
 
@@ -61,4 +69,5 @@ cwo1  o1  vss 5f   $ wire estimate, removed when drawn
 cwg   g   vss 10f  $ wire estimate, removed when drawn
 cwtap tap vss 3f   $ wire estimate, removed when drawn
 cwmd  md  vss 3f   $ wire estimate, removed when drawn
+cwoc  oc  vss 3f   $ wire estimate, removed when drawn
 .ends lim
