@@ -61,7 +61,9 @@ its figures are in the README, section 4.
      - blocks rows and start-up
      - Driver fed from vrect with a bias-free pull-down; the shunt is the
        output of a mirror whose input is the gate node, and the loop is
-       compensated to vss.
+       compensated to vss behind 1.5 Mohm. An lvt diode holds the idle
+       driver near turn-on, so a +6 dBm step reaches the shunt in tens of ns
+       (doc/attempts/lim_clamp_2.md).
      - clamp at every corner (row vrail_max); `make dr-cold-start` (0 dBm from
        0 V, 5 us, at each corner, with a plot of vrect, shunt gate and bias
        current); `make dr-lim-leak` (shunt current at 1.45 V, fast).
@@ -116,7 +118,10 @@ its figures are in the README, section 4.
        current and vout rises past 1.248 V.
      - blocks a row at fast
      - The follower's bias source pulls the pass gate to the rail, and the pass
-       L is 0.18 um (22 nA with its gate at the rail).
+       L is 0.18 um (22 nA with its gate at the rail). Partly open: the low-Vt
+       follower still leaks against its 1.25 uA pull-up at fast, the pass gate
+       stays 0.163 V under a 1.95 V rail, and vout reads 1.31 V at no load. No
+       row reads vout at no load, and ldo_loop at 0 uA keeps its margin.
      - ldo_dc at fast, 0 uA, prints the pass current.
 
 .. list-table:: Cases of the second review

@@ -133,14 +133,33 @@ schematic at the corner named.
    At slow and 10 uA the trim of the rail feed diverged (rail at -0.7 V). A
    .nodeset of 1.6 V on the rail fixed it.
 
-4.5 Clamp too slow from a charged rail (open)
-   With the rail just below the threshold, o1 rests 0.16 to 0.6 V under vrect,
-   and a 250 nA amplifier slews o1 at about 0.25 V/us, far too slowly for
-   +6 dBm, which lifts the rail from 1.6 to 1.95 V in about 35 ns. The clamp
-   reaches 2.17 to 2.36 V after an RF pause, and the whole chain overshoots to
-   about 2.08 V at 0 dBm. The attempts are recorded in doc/attempts.
+4.5 Clamp too slow from a charged rail
+   With the rail just below the threshold, o1 rested 0.16 to 0.6 V under vrect,
+   and a 250 nA amplifier slewed o1 into 1 pF at about 0.25 V/us, far too slowly
+   for +6 dBm, which lifts the rail from 1.6 to 1.95 V in about 35 ns. The clamp
+   reached 2.17 to 2.36 V after an RF pause, and the whole chain overshot to
+   2.08 V at 0 dBm. An lvt diode from o1 into the mirror node now holds the
+   idle driver at 0.55 V of Vsg, near turn-on, and the loop capacitors sit
+   behind 1.5 Mohm, so o1 itself carries about 0.2 pF. The clamp now peaks at
+   1.86 to 1.88 V (doc/attempts/lim_clamp_2.md).
 
-4.6 RF-off intervals are slow to simulate
+4.6 Small o1 capacitance alone
+   With only 80 fF on o1 the dominant pole moved up and left 34 degrees of
+   margin at 10 uA (tt). The main capacitors stay, behind a series resistor
+   that adds a zero near 100 kHz.
+
+4.7 Other ways to speed the clamp
+   A resistor in the mirror-diode branch to lower o1 let md fall below the
+   tail at a low rail, and the shunt drew 66 uA below 1.5 V on a cold start.
+   Compensating at the shunt gate (2 pF to vss) made the gate slow and the
+   shunt drew 165 uA below 1.5 V. Both were dropped.
+
+4.8 False operating point from a segmented resistor
+   The 1.5 Mohm built from three 0.5 Mohm units gave a false operating point
+   in a scratch lim_loop deck at slow and 10 uA (rail 0.14 V, shunt off). It is
+   one 0.35 by 240 um unit.
+
+4.9 RF-off intervals are slow to simulate
    With RF off, the rectifier's stages settle as latches and ngspice needs
    about 19 Newton iterations a time point, so a literal 2 us pause ran past
    30 minutes. The clamp's second event starts from a preset released by

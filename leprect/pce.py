@@ -22,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from leprect import waves
+from leprect.budget import available_power
 
 NAMES = ("time", "v(vrect)", "irail")
 PARAMETERS = ("freq", "prf_dbm", "tsettle", "ncycles")
@@ -65,10 +66,6 @@ def parameters(deck, environment=os.environ):
 
 
 # ---------------------------------------------------------------- measurement
-
-def available_power(prf_dbm):
-    return 1e-3 * 10 ** (prf_dbm / 10)
-
 
 def mean(time, values, start, stop):
     """Time average of a sampled waveform from start to stop, with its ends interpolated."""
