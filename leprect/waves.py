@@ -29,9 +29,13 @@ def read(path, names=()):
         raise WaveError(f"{path} has rows of another width than its header")
     if not np.all(np.isfinite(rows)):
         raise WaveError(f"{path} holds a value that is not finite")
+    steps = np.diff(rows[:, 0])
+    if np.any(steps < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    # ngspice can write a time point twice, at a breakpoint or at the end of
+    # the run; the later copy is kept.
+    rows = rows[np.append(steps > 0, True)]
     waves = {name.lower(): rows[:, index] for index, name in enumerate(header)}
-    if np.any(np.diff(waves[header[0].lower()]) <= 0):
-        raise WaveError(f"{path}: time does not rise")
     missing = [name for name in names if name.lower() not in waves]
     if missing:
         raise WaveError(f"{path} lacks {', '.join(missing)}")

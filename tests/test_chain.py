@@ -134,3 +134,21 @@ def test_overshoot_at_release_does_not_hide_the_figures():
     table = run()
     table["iload"] = np.where((table["time"] >= 300e-9) & (table["time"] < 400e-9), 115e-6, table["iload"])
     assert chain.figures(table)["vout_v"] == pytest.approx(1.2)
+
+
+def test_time_point_written_twice_is_read_once(tmp_path):
+    path = tmp_path / "chain.txt"
+    table = run()
+    table = {name: np.append(values, values[-1]) for name, values in table.items()}
+    write(path, table)
+    assert len(waves.read(path)["time"]) == len(run()["time"])
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "chain.txt"
+    table = run()
+    table["time"] = table["time"].copy()
+    table["time"][100] = table["time"][98]
+    write(path, table)
+    with pytest.raises(waves.WaveError):
+        waves.read(path)
