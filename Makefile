@@ -12,14 +12,17 @@ OUT     := build/signoff
 RUNS    := build/runs
 CORNERS := tt slow fast
 
-.PHONY: all chain test pytest signoff tables match dr dr-ldo-dc dr-ldo-loop \
+.PHONY: all deps chain test pytest signoff tables match dr dr-ldo-dc dr-ldo-loop \
         dr-cold-start dr-lim-leak dr-ldo-step dr-chain-t0 dr-timing clean
 
 # ---------------------------------------------------------------- main job
 
 all: chain
 
-chain:
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest
+
+chain: deps
 	mkdir -p $(RUNS) plots
 	$(SIM) chain --corner tt --out $(OUT)/chain | tee $(RUNS)/chain_tt.log
 	$(PYTHON) -m leprect.plots chain $(OUT)/chain/spec/chain/tt plots/chain_startup.png
@@ -28,7 +31,7 @@ chain:
 
 test: pytest signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -10,7 +10,7 @@
 
 * Compensation. The 200 pF output pole is dominant. xrz and xcc cut the OTA
 * gain to about 2.5 above 360 kHz, so crossover at 100 uA stays between 0.15
-* and 0.7 MHz over the corners.
+* and 1.4 MHz over the corners.
 
 * Headroom. At ss, -20 C and a 1.45 V rail the stack is the OTA output
 * (0.21 V), the low-Vt follower (0.37 V) and the pass (0.87 V).

@@ -138,8 +138,12 @@ its figures are in the README, section 4.
        below 1.2 V, because the pass can't charge 200 pF in time.
      - blocks function
      - A second comparator holds the release until vout is above about 1.12 V;
-       the rail thresholds are unchanged.
-     - cold_start at each corner prints vout at the release.
+       the rail thresholds are unchanged. Still open on the high side: from
+       0 V the unbiased regulator leaves its pass on, vout follows the rail to
+       about 1.6 V, and the release comes there (1.55 to 1.61 V).
+     - Row vout_release of the project's configuration (cold_start at every
+       corner, vout at the release within 1.152 to 1.248 V), unmet and listed
+       in signoff/pending.
    * - R2.2
      - The clamp bench starts from an empty rail and misses the overshoot when
        +6 dBm returns to a charged rail after a pause.

@@ -67,7 +67,7 @@ The project needs these tools, which `.ci/run` checks for or installs:
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice | every bench |
 | sky130A under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) |
-| Python 3 with numpy, scipy, matplotlib, pytest, gdstk | measurements, budget, tables, tests, plots |
+| Python 3 with numpy, matplotlib and pytest | measurements, budget, tables, tests, plots (scipy and gdstk join when the model fit and the layout script use them) |
 
 Two commands do the whole set-up. `make` runs the main job, the whole-chain bench at typical,
 and writes `plots/chain_startup.png`. `make test` runs pytest and `signoff run` on every
@@ -91,4 +91,42 @@ Other targets are `make tables` (gm/ID and delay tables into `build/tables`), `m
 
 ## 4 Design-review runs
 
-DR_TABLE
+The design review's findings, their fixes and their coverage are in `doc/design_review.rst`. The
+runs that cover them gave the figures below, each from the schematic. A command in the last
+column repeats the run; "run A" is the whole sign-off run of section 1.
+
+| Finding | Figure | tt | slow | fast | Run |
+|---------|--------|----|------|------|-----|
+| DR1 | vout at 100 uA, 1.45 V rail (V) | 1.2085 | 1.2005 | 1.2223 | `make dr-ldo-dc` |
+| DR1, DR10 | lowest rail for vout >= 1.152 V at 100 uA (V) | 1.155 | 1.270 | 1.153 | `make dr-ldo-dc` |
+| DR2 | OTA output / replica foot at 100 uA (V) | 0.552 / 0.542 | 0.211 / 0.214 | 0.954 / 0.895 | `make dr-ldo-dc` |
+| DR2, DR3 | crossover at 100 uA (kHz) | 269 | 153 | 1395 | run A, ldo_loop |
+| DR2 | phase of OTA / follower at crossover, 100 uA (deg) | -52.2 / +4.4 | -57.4 / +6.5 | -22.8 / -8.4 | run A, ldo_loop |
+| DR3 | phase of the divider tap at crossover, 100 uA (deg) | -0.86 | -0.93 | -2.39 | run A, ldo_loop |
+| DR2 | output pole at 100 uA (kHz) | 12.8 | 11.0 | 84.2 | run A, ldo_loop |
+| DR4 A | highest shunt current below a 1.5 V rail, 0 dBm cold start (uA) | 7.7e-6 | 1.0e-7 | 3.9e-4 | `make dr-cold-start` |
+| DR4 | highest rail in the 0 dBm cold start (V) | 1.667 | 1.689 | 1.641 | `make dr-cold-start` |
+| DR4 | rail at which the bias reference passes 0.1 uA, cold start (V) | 1.355 | 1.314 | 1.286 | `make dr-cold-start` |
+| DR4 B | highest rail at +6 dBm, both events (V) | 2.282 | 2.364 | 2.174 | run A, clamp |
+| DR4 C | shunt current at a 1.45 V rail (uA) | | | 0.00015 | `make dr-lim-leak` |
+| DR5 | rail at 100 uA in ldo_step (V) | 1.4530 | 1.4530 | 1.9519 | run A, ldo_step |
+| DR6 | por_n at t = 0 in the chain (V) | 0 | 0 | 0 | run A, chain |
+| DR6 | bias reference at t = 0 in the chain (uA) | 0.246 | 0.191 | 0.326 | run A, chain |
+| DR6 | bias reference from an operating point with a zero guess (uA) | 0.250 | 0.195 | 0.365 | bias_start in run A |
+| DR7 | POR release / hysteresis in the por bench (V / mV) | 1.406 / 71.5 | 1.405 / 74.9 | 1.407 / 66.4 | run A, por |
+| DR8 | CPU time of one run at tt (s) | chain 261, pce 50, por 7 | | | pce and por: `signoff sim` at tt under /usr/bin/time; chain: its signoff deck in ngspice alone under time (`make dr-timing` repeats all three) |
+| DR8 | whole sign-off run (s) | 1181 wall, 6118 CPU | | | run A |
+| DR9 | budget terms sum to the available power | 15 tests pass | | | `make pytest`, tests/test_budget.py |
+| DR10 | brown-out run | planned | | | listed in `signoff/pending` |
+| DR11 | pass current at 0 uA, 1.95 V rail (uA) / pass Vsg (V) | | | 0.640 / 0.163 | `make dr-ldo-dc` |
+| DR11 | vout at 0 uA, 1.95 V rail (V) | 1.254 | 1.254 | 1.310 | `make dr-ldo-dc` |
+| R2.1 | vout when por_n releases, 0 dBm cold start (V) | 1.614 | 1.611 | 1.550 | `make dr-cold-start`; row vout_release |
+
+The figures for DR1, DR2 and DR11 come from the ldo_dc bench with the rail swept up from 1.0 to
+1.95 V at 0 and 100 uA. At the fast corner the Norton rail of the LDO benches is held at the
+1.95 V ceiling, so the limiter's shunt carries the excess there. DR11 is only partly closed: at
+fast and no load the low-Vt follower still leaks against its 1.25 uA pull-up, the pass gate
+stays 0.163 V under the rail, and vout rises to 1.31 V. No row reads vout at no load.
+
+The chain's start-up at tt from run A is plotted in `plots/chain_startup.png`, and the 0 dBm
+cold start at tt in `plots/cold_start_tt.png`.
