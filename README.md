@@ -27,24 +27,25 @@ beta-multiplier bias feeds every amplifier, and the 0.6 V reference arrives thro
 
 ## 1 Results
 
-The table gives every row of the specification as the last whole sign-off run measured it
-(`signoff run signoff/leprect.toml`, run A below). Every figure comes from the schematic, with
-junction areas and estimated wire loads; nothing is drawn or extracted yet, and the model does
-not exist yet. Corners are tt (27 C), slow (ss, -20 C, high R and C) and fast (ff, 85 C, low R
-and C). Only SIGNOFF PASS is signed off: the run ends SIGNOFF OPEN, and the rows it misses stand
-in `signoff/pending`.
+The table gives every row as the last whole sign-off run measured it: `bash .ci/run` on a clean
+clone, which ran `signoff run signoff/leprect.toml` (run B below). Every figure comes from the
+schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet, and
+the model does not exist yet. Corners are tt (27 C), slow (ss, -20 C, high R and C) and fast
+(ff, 85 C, low R and C). Only SIGNOFF PASS is signed off. Run B ends SIGNOFF FAIL on the rows
+marked missed; with the open items of `signoff/pending`, which lists them with their reasons, the
+run reads SIGNOFF OPEN. The last row is the project's own, from the second review of the plan.
 
 | Row | Limit | tt | slow | fast | Status |
 |-----|-------|----|------|------|--------|
-| start_tt, release and regulation after RF on (us) | <= 1.5 | 1.083 | | | met |
-| start (us) | <= 1.5 | 1.083 | 1.319 | 0.984 | met |
+| start_tt, release and regulation after RF on (us) | <= 1.5 | 0.905 | | | met |
+| start (us) | <= 1.5 | 0.905 | 1.133 | 0.849 | met |
 | pce at 0 dBm into 1.45 V (%) | >= 18 | 48.80 | 45.35 | 49.87 | met on the schematic |
-| vrail_max at +6 dBm, no load (V) | <= 1.95 | 2.282 | 2.364 | 2.174 | **missed**, pending |
-| lim_pm, 10 uA to 2 mA (deg) | >= 50 | 74.9 to 92.6 | 81.2 to 93.5 | 69.0 to 91.6 | met |
-| vout at 100 uA, 0 dBm (V) | 1.152 to 1.248 | 1.173 | 1.190 | 1.184 | met |
-| vout_mismatch, 20 samples (V) | 1.152 to 1.248 | | 1.181 to 1.202 | | met |
-| undershoot, 10 to 100 uA step (mV) | <= 200 | 122.0 | 149.8 | 103.3 | met |
-| ldo_pm at 0 / 100 uA (deg) | >= 50 | 57.7 / 103.1 | 71.5 / 93.6 | 100.2 / 60.0 | met |
+| vrail_max at +6 dBm, no load, both events (V) | <= 1.95 | 1.874 | 1.881 | 1.859 | met |
+| lim_pm, 10 uA to 2 mA (deg) | >= 50 | 57.5 to 98.2 | 61.7 to 101.4 | 58.1 to 94.6 | met |
+| vout at 100 uA, 0 dBm (V) | 1.152 to 1.248 | 1.202 | 1.183 | 1.217 | met |
+| vout_mismatch, 20 samples (V) | 1.152 to 1.248 | | 1.146 to 1.222 | | **missed** in 1 sample, pending |
+| undershoot, 10 to 100 uA step (mV) | <= 200 | 118.3 | 143.1 | 103.2 | met |
+| ldo_pm at 0 / 100 uA (deg) | >= 50 | 57.7 / 103.1 | 71.5 / 93.6 | 100.2 / 60.2 | met |
 | por_release (V) | 1.35 to 1.45 | 1.406 | 1.405 | 1.407 | met |
 | por_hyst (mV) | >= 50 | 71.5 | 74.9 | 66.4 | met |
 | por_release_mismatch, 20 samples a corner (V) | 1.35 to 1.45 | | 1.395 to 1.422 over 60 | | met |
@@ -53,10 +54,12 @@ in `signoff/pending`.
 | iq at 1.45 V (uA) | <= 12 | 6.35 | | | met |
 | model_vrect (%) | <= 5 | | | | not built, pending |
 | pce_stretch (%) | >= 28 | 48.80 | | | met (stretch) |
-| vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.190 | | | met (stretch) |
+| vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.206 | | | met (stretch) |
+| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.614 | 1.611 | 1.550 | **missed**, pending |
 
-Run A took 1181 s of wall time and 6118 s of CPU on 6 workers of an 8-core machine, which shared
-the machine with other simulations.
+Run B took 1242 s of wall time and 7227 s of CPU on the 8 cores of the machine, with pytest and
+the package installs included. The chain's start-up at tt from run B is plotted in
+`plots/chain_startup.png`.
 
 ## 2 Set-up and use
 
@@ -93,29 +96,29 @@ Other targets are `make tables` (gm/ID and delay tables into `build/tables`), `m
 
 The design review's findings, their fixes and their coverage are in `doc/design_review.rst`. The
 runs that cover them gave the figures below, each from the schematic. A command in the last
-column repeats the run; "run A" is the whole sign-off run of section 1.
+column repeats the run; "run B" is the whole sign-off run of section 1.
 
 | Finding | Figure | tt | slow | fast | Run |
 |---------|--------|----|------|------|-----|
 | DR1 | vout at 100 uA, 1.45 V rail (V) | 1.2085 | 1.2005 | 1.2223 | `make dr-ldo-dc` |
 | DR1, DR10 | lowest rail for vout >= 1.152 V at 100 uA (V) | 1.155 | 1.270 | 1.153 | `make dr-ldo-dc` |
 | DR2 | OTA output / replica foot at 100 uA (V) | 0.552 / 0.542 | 0.211 / 0.214 | 0.954 / 0.895 | `make dr-ldo-dc` |
-| DR2, DR3 | crossover at 100 uA (kHz) | 269 | 153 | 1395 | run A, ldo_loop |
-| DR2 | phase of OTA / follower at crossover, 100 uA (deg) | -52.2 / +4.4 | -57.4 / +6.5 | -22.8 / -8.4 | run A, ldo_loop |
-| DR3 | phase of the divider tap at crossover, 100 uA (deg) | -0.86 | -0.93 | -2.39 | run A, ldo_loop |
-| DR2 | output pole at 100 uA (kHz) | 12.8 | 11.0 | 84.2 | run A, ldo_loop |
+| DR2, DR3 | crossover at 100 uA (kHz) | 268 | 153 | 1400 | run B, ldo_loop |
+| DR2 | phase of OTA / follower at crossover, 100 uA (deg) | -52.2 / +4.4 | -57.4 / +6.5 | -22.8 / -8.5 | run B, ldo_loop |
+| DR3 | phase of the divider tap at crossover, 100 uA (deg) | -0.86 | -0.93 | -2.37 | run B, ldo_loop |
+| DR2 | output pole at 100 uA (kHz) | 12.8 | 11.0 | 84.2 | run B, ldo_loop |
 | DR4 A | highest shunt current below a 1.5 V rail, 0 dBm cold start (uA) | 7.7e-6 | 1.0e-7 | 3.9e-4 | `make dr-cold-start` |
 | DR4 | highest rail in the 0 dBm cold start (V) | 1.667 | 1.689 | 1.641 | `make dr-cold-start` |
 | DR4 | rail at which the bias reference passes 0.1 uA, cold start (V) | 1.355 | 1.314 | 1.286 | `make dr-cold-start` |
-| DR4 B | highest rail at +6 dBm, both events (V) | 2.282 | 2.364 | 2.174 | run A, clamp |
-| DR4 C | shunt current at a 1.45 V rail (uA) | | | 0.00015 | `make dr-lim-leak` |
-| DR5 | rail at 100 uA in ldo_step (V) | 1.4530 | 1.4530 | 1.9519 | run A, ldo_step |
-| DR6 | por_n at t = 0 in the chain (V) | 0 | 0 | 0 | run A, chain |
-| DR6 | bias reference at t = 0 in the chain (uA) | 0.246 | 0.191 | 0.326 | run A, chain |
-| DR6 | bias reference from an operating point with a zero guess (uA) | 0.250 | 0.195 | 0.365 | bias_start in run A |
-| DR7 | POR release / hysteresis in the por bench (V / mV) | 1.406 / 71.5 | 1.405 / 74.9 | 1.407 / 66.4 | run A, por |
+| DR4 B | highest rail at +6 dBm, both events (V) | 1.874 | 1.881 | 1.859 | run B, clamp |
+| DR4 C | shunt current / shunt gate at a 1.45 V rail (uA / mV) | | | 0.00016 / 2.4 | `make dr-lim-leak` |
+| DR5 | rail at 100 uA in ldo_step (V) | 1.4530 | 1.4530 | 1.9519 | run B, ldo_step |
+| DR6 | por_n at t = 0 in the chain (V) | 0 | 0 | 0 | run B, chain |
+| DR6 | bias reference at t = 0 in the chain (uA) | 0.246 | 0.191 | 0.326 | run B, chain |
+| DR6 | bias reference from an operating point with a zero guess (uA) | 0.250 | 0.195 | 0.365 | bias_start in run B |
+| DR7 | POR release / hysteresis in the por bench (V / mV) | 1.406 / 71.5 | 1.405 / 74.9 | 1.407 / 66.4 | run B, por |
 | DR8 | CPU time of one run at tt (s) | chain 261, pce 50, por 7 | | | pce and por: `signoff sim` at tt under /usr/bin/time; chain: its signoff deck in ngspice alone under time (`make dr-timing` repeats all three) |
-| DR8 | whole sign-off run (s) | 1181 wall, 6118 CPU | | | run A |
+| DR8 | whole CI run with sign-off (s) | 1242 wall, 7227 CPU | | | run B |
 | DR9 | budget terms sum to the available power | 15 tests pass | | | `make pytest`, tests/test_budget.py |
 | DR10 | brown-out run | planned | | | listed in `signoff/pending` |
 | DR11 | pass current at 0 uA, 1.95 V rail (uA) / pass Vsg (V) | | | 0.640 / 0.163 | `make dr-ldo-dc` |
@@ -128,5 +131,4 @@ The figures for DR1, DR2 and DR11 come from the ldo_dc bench with the rail swept
 fast and no load the low-Vt follower still leaks against its 1.25 uA pull-up, the pass gate
 stays 0.163 V under the rail, and vout rises to 1.31 V. No row reads vout at no load.
 
-The chain's start-up at tt from run A is plotted in `plots/chain_startup.png`, and the 0 dBm
-cold start at tt in `plots/cold_start_tt.png`.
+The 0 dBm cold start at tt is plotted in `plots/cold_start_tt.png`.
