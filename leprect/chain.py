@@ -41,13 +41,6 @@ def _held_from(flags):
     return int(failing[-1]) + 1 if failing.size else 0
 
 
-def _mean(time, values, start):
-    inside = time >= start
-    if np.count_nonzero(inside) < 2:
-        raise waves.WaveError(f"fewer than two points in the last {WINDOW * 1e9:g} ns")
-    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
 def figures(table):
     """{figure: value} of one run; raises Withheld with the reason where the run shows no real release."""
     time, vout, por = table["time"], table["v(vout)"], table["v(por_n)"]
@@ -76,7 +69,7 @@ def figures(table):
     start = release + int(on[0])
     if np.any(np.abs(load[start:]) < LOAD_LOW):
         raise Withheld(f"the load current falls below {LOAD_LOW * 1e6:g} uA after the release")
-    found = {"vout_v": _mean(time, vout, time[-1] - WINDOW)}
+    found = {"vout_v": waves.mean(time, vout, time[-1] - WINDOW, time[-1])}
     ready = _held_from(high & (vout >= VOUT_LOW) & (vout <= VOUT_HIGH) & (np.abs(load) >= LOAD_LOW))
     if ready is not None:
         found["t_ready_us"] = (time[ready] - rf_on) * 1e6

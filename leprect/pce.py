@@ -23,6 +23,7 @@ import numpy as np
 
 from leprect import waves
 from leprect.budget import available_power
+from leprect.waves import mean
 
 NAMES = ("time", "v(vrect)", "irail")
 PARAMETERS = ("freq", "prf_dbm", "tsettle", "ncycles")
@@ -66,13 +67,6 @@ def parameters(deck, environment=os.environ):
 
 
 # ---------------------------------------------------------------- measurement
-
-def mean(time, values, start, stop):
-    """Time average of a sampled waveform from start to stop, with its ends interpolated."""
-    inside = time[(time > start) & (time < stop)]
-    grid = np.concatenate(([start], inside, [stop]))
-    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
-
 
 def figures(table, freq, prf_dbm, tsettle, ncycles):
     """{figure: value}: PCE over the whole window and over each half, in percent."""

@@ -40,3 +40,10 @@ def read(path, names=()):
     if missing:
         raise WaveError(f"{path} lacks {', '.join(missing)}")
     return waves
+
+
+def mean(time, values, start, stop):
+    """Time average of a sampled waveform from start to stop, with its ends interpolated."""
+    inside = time[(time > start) & (time < stop)]
+    grid = np.concatenate(([start], inside, [stop]))
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
