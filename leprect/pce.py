@@ -19,7 +19,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from leprect import waves
 from leprect.budget import available_power
