@@ -19,7 +19,6 @@ import re
 import sys
 from pathlib import Path
 
-
 from leprect import waves
 from leprect.budget import available_power
 from leprect.waves import mean
