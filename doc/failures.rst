@@ -189,3 +189,9 @@ schematic at the corner named.
    A falling sweep at no load jumped to a false solution (OTA output at
    -0.89 V, vout above the rail) where a plain operating point was sound. The
    sweeps now rise from 1.0 V.
+
+5.5 Time point written twice
+   In the first clean-clone CI run the chain at fast and one slow mismatch
+   sample gave no figure, because ngspice wrote the last time point twice and
+   the wave reader refused a time that did not rise. The reader now keeps one
+   copy of a repeated time and still refuses a time that runs backwards.
