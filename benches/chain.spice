@@ -24,8 +24,11 @@ rref  vrefs vref 10k
 
 xdut rfp rfn vref vrect vout por_n 0 leprect
 
-* always-on domain, 100 uA at 1.2 V, switched in by por_n
-rload vout nload 11.9k
+* always-on domain, switched in by por_n; 11 kohm draws at least 100 uA
+* with vout anywhere in its window
+.param rload=11k
+rload vout nload {rload}
+.csparam rload={rload}
 xswitch nload por_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cdomain por_n 0 50f
 
@@ -42,7 +45,7 @@ save vrect vout por_n nload env @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt
 run
 
 * figures come from leprect.chain, which reads this table
-let iload = (v(vout) - v(nload))/11.9k
+let iload = (v(vout) - v(nload))/rload
 let ibias = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
 wrdata chain.txt v(vout) v(por_n) iload v(env) ibias v(vrect)
 .endc

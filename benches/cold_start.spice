@@ -25,21 +25,31 @@ rref  vrefs vref 10k
 
 xdut rfp rfn vref vrect vout por_n 0 leprect
 
-* always-on domain, 100 uA at 1.2 V, switched in by por_n
-rload vout nload 11.9k
+* always-on domain, switched in by por_n; 11 kohm draws at least 100 uA
+* with vout anywhere in its window
+.param rload=11k
+rload vout nload {rload}
 xswitch nload por_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cdomain por_n 0 50f
+
+* Shunt current. Inner devices of the core are renumbered on extraction, and
+* with RF on the core's vrect pin carries the rectifier's current as well,
+* so a copy of the shunt in the bench sees the labelled shunt gate and the
+* rail, and its drain current is read.
+bgcopy gcopy 0 v = v(xdut.xcore.xlim.g)
+brcopy rcopy 0 v = v(vrect)
+xshunt rcopy gcopy 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 .control
 set wr_singlescale
 set wr_vecnames
 save vrect vout por_n xdut.xcore.xlim.g
 save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xcore.xlim.xmsh.msky130_fd_pr__nfet_01v8[id]
+save @m.xshunt.msky130_fd_pr__nfet_01v8[id]
 tran 20p $&tstop 0 20p
 
 let ibias = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
-let ishunt = @m.xdut.xcore.xlim.xmsh.msky130_fd_pr__nfet_01v8[id]
+let ishunt = @m.xshunt.msky130_fd_pr__nfet_01v8[id]
 let gate = v(xdut.xcore.xlim.g)
 
 * rail and shunt gate along the start
@@ -55,6 +65,7 @@ meas tran gate_3u_v   find gate at=3u
 meas tran gate_5u_v   find gate at=5u
 meas tran vout_5u_v   find v(vout) at=5u
 meas tran vrail_max_v max v(vrect)
+meas tran vout_max_v max v(vout)
 
 * vout when por_n releases the load, which must be near regulation
 meas tran vout_release_v find v(vout) when v(por_n)=0.6 rise=1

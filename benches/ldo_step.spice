@@ -56,5 +56,6 @@ meas tran vout_100 avg v(vout) from=55u to=60u
 meas tran vrail_v avg v(vrect) from=55u to=60u
 let undershoot_mv = 1000*(vout_10 - vout_min)
 echo "undershoot_mv = $&undershoot_mv"
+echo "vout_10ua_v = $&vout_10"
 .endc
 .end

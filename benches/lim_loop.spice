@@ -19,8 +19,15 @@ rsn sn 0 50
 * ---------------------------------------------------------------- rail feed
 
 * The feed starts at ishunt plus an estimate of the quiescent draw and is
-* trimmed in the control block until the shunt alone carries ishunt.
+* trimmed in the control block until the shunt alone carries ishunt. The
+* shunt current is the core's draw at its vrect pin less its idle draw,
+* because the core's inner devices are renumbered on extraction.
 ifeed 0 vrect dc {ishunt+8u}
+vcore vrect vrect_core 0
+
+* idle hold: closed for the first operating point only, below the clamp
+vidle nidle 0 1.45
+ridle nidle vrect 1e12
 
 * Newton from a zero guess can stall with a current-fed rail, so the rail
 * starts at the clamp level.
@@ -31,7 +38,7 @@ ifeed 0 vrect dc {ishunt+8u}
 vrefs vrefs 0 dc {vref} ac 1
 rref  vrefs vref 10k
 
-xcore rfp rfn vrect vref ibl 0 core
+xcore rfp rfn vrect_core vref ibl 0 core
 xbias vrect ibl ibo ibp 0 bias
 
 * bias clients, each a mirror input
@@ -41,23 +48,35 @@ xloadp ibp ibp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 .csparam ishunt={ishunt}
 
 .control
-save vrect vref xcore.xlim.tap @m.xcore.xlim.xmsh.msky130_fd_pr__nfet_01v8[id]
+save vrect vref xcore.xlim.tap vcore#branch
+
+* Vectors made before the first analysis live in the const plot, where
+* every later analysis still sees them.
+let idle = 0
+let idle_ua = 0
+let feed = ishunt + 8u
+let trim = 0
+
+* idle draw of the core with the rail held at 1.45 V, shunt off
+alter ridle r=1e-3
+op
+let idle = vcore#branch
+let idle_ua = idle*1e6
+alter ridle r=1e12
 
 * trim the feed so that the shunt carries ishunt
-let feed = ishunt + 8u
-let pass = 0
-while pass < 4
+while trim < 4
   alter ifeed dc = feed
   op
-  let feed = feed + ishunt - @m.xcore.xlim.xmsh.msky130_fd_pr__nfet_01v8[id]
-  let pass = pass + 1
+  let feed = feed + ishunt - (vcore#branch - idle)
+  let trim = trim + 1
 end
 alter ifeed dc = feed
 op
-let ishunt_ua = @m.xcore.xlim.xmsh.msky130_fd_pr__nfet_01v8[id]*1e6
+let ishunt_ua = (vcore#branch - idle)*1e6
 let vrail_v = v(vrect)
 let divider_ratio = v(vrect)/v(xcore.xlim.tap)
-print ishunt_ua vrail_v divider_ratio
+print idle_ua ishunt_ua vrail_v divider_ratio
 
 * The loop can be broken only through vref, which enters at the pair alone,
 * so T = tap/(vref - tap) with the loop closed.

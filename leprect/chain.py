@@ -7,8 +7,9 @@ Usage: python3 -m leprect.chain [WAVE_FILE]   (default $SIGNOFF_DIR/chain.txt)
 
 Both figures are withheld, with the reason printed, where the run does not
 show a real release: the POR must be in reset and the bias conducting at
-t = 0, and once por_n rises it must stay high, with the load drawing its
-current, to the end of the run.
+t = 0, and once por_n rises it must stay high to the end of the run, with
+the load drawing at least 100 uA whenever vout is inside its window. The
+highest vout and rail of the whole run are printed beside them.
 """
 
 import os
@@ -24,9 +25,9 @@ from leprect import waves
 POR_HIGH = 0.6                     # V, half the nominal output
 BIAS_MIN = 0.1e-6                  # A, the bias is running
 VOUT_LOW, VOUT_HIGH = 1.152, 1.248
-LOAD_LOW = 90e-6                   # A, the load is switched in; above it the current only follows vout
+LOAD_MIN = 100e-6                  # A, the always-on domain's draw with vout in its window
 WINDOW = 100e-9                    # s, vout_v is the mean over the run's last 100 ns
-NAMES = ("time", "v(vout)", "v(por_n)", "iload", "v(env)", "ibias")
+NAMES = ("time", "v(vout)", "v(por_n)", "iload", "v(env)", "ibias", "v(vrect)")
 
 
 class Withheld(Exception):
@@ -63,14 +64,19 @@ def figures(table):
     if not np.all(high[release:]):
         fall = release + int(np.flatnonzero(~high[release:])[0])
         raise Withheld(f"por_n falls again at {time[fall] * 1e6:.3f} us after rising at {time[release] * 1e6:.3f} us")
-    on = np.flatnonzero(np.abs(load[release:]) >= LOAD_LOW)
+    drawing = np.abs(load) >= LOAD_MIN
+    inside = (vout >= VOUT_LOW) & (vout <= VOUT_HIGH)
+    on = np.flatnonzero(drawing[release:])
     if not on.size:
-        raise Withheld("the load never draws its current")
+        raise Withheld(f"the load never draws {LOAD_MIN * 1e6:g} uA")
     start = release + int(on[0])
-    if np.any(np.abs(load[start:]) < LOAD_LOW):
-        raise Withheld(f"the load current falls below {LOAD_LOW * 1e6:g} uA after the release")
+    short = np.flatnonzero(inside[start:] & ~drawing[start:])
+    if short.size:
+        at = start + int(short[0])
+        raise Withheld(f"the load draws {abs(load[at]) * 1e6:.1f} uA with vout at {vout[at]:.3f} V, "
+                       f"inside its window, at {time[at] * 1e6:.3f} us")
     found = {"vout_v": waves.mean(time, vout, time[-1] - WINDOW, time[-1])}
-    ready = _held_from(high & (vout >= VOUT_LOW) & (vout <= VOUT_HIGH) & (np.abs(load) >= LOAD_LOW))
+    ready = _held_from(high & inside & drawing)
     if ready is not None:
         found["t_ready_us"] = (time[ready] - rf_on) * 1e6
     return found
@@ -81,6 +87,8 @@ def main(argv):
     table = waves.read(path, NAMES)
     print(f"por_n_t0_v = {table['v(por_n)'][0]:.6g}")
     print(f"iref_t0_ua = {abs(table['ibias'][0]) * 1e6:.6g}")
+    print(f"vout_max_v = {table['v(vout)'].max():.6g}")
+    print(f"vrail_max_v = {table['v(vrect)'].max():.6g}")
     try:
         found = figures(table)
     except Withheld as reason:

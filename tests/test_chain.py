@@ -21,7 +21,9 @@ def run(release=300e-9, fall=None, vout_end=1.2, load=100e-6, por_start=0.0, bia
     envelope = np.clip((time - rf_on) / 10e-9, 0, 1)
     bias = np.full_like(time, 0.25e-6)
     bias[0] = bias_start
-    return {"time": time, "v(vout)": vout, "v(por_n)": por, "iload": current, "v(env)": envelope, "ibias": bias}
+    rail = np.clip(1.38 + time * 0.2e6, 0, 1.6)
+    return {"time": time, "v(vout)": vout, "v(por_n)": por, "iload": current, "v(env)": envelope, "ibias": bias,
+            "v(vrect)": rail}
 
 
 def write(path, table):
@@ -58,6 +60,23 @@ def test_load_switched_off_withholds_both():
         chain.figures(run(load=0.5e-6))
 
 
+def test_load_under_100_ua_in_the_window_withholds_both():
+    with pytest.raises(chain.Withheld, match="never draws 100 uA"):
+        chain.figures(run(load=98e-6))
+    table = run()
+    table["iload"] = np.where(table["time"] >= 1.0e-6, 98e-6, table["iload"])
+    with pytest.raises(chain.Withheld, match="98.0 uA with vout at 1.200 V"):
+        chain.figures(table)
+
+
+def test_load_under_100_ua_outside_the_window_is_allowed():
+    table = run()
+    early = (table["time"] >= 300e-9) & (table["time"] < 500e-9)
+    table["iload"] = np.where(early, 95e-6, table["iload"])
+    table["iload"][300] = 100e-6
+    assert chain.figures(table)["vout_v"] == pytest.approx(1.2)
+
+
 def test_load_current_sign_does_not_matter():
     assert chain.figures(run(load=-100e-6))["vout_v"] == pytest.approx(1.2)
 
@@ -84,6 +103,19 @@ def test_main_prints_figures(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "t_ready_us = " in printed and "vout_v = 1.2" in printed
     assert "por_n_t0_v = 0" in printed and "iref_t0_ua = 0.25" in printed
+    assert "vrail_max_v = 1.6" in printed
+
+
+def test_main_prints_the_highest_vout_wherever_it_falls(tmp_path, capsys):
+    for spike in (400, 1500):
+        table = run()
+        table["v(vout)"] = table["v(vout)"].copy()
+        table["v(vout)"][spike] = 1.43
+        table["v(vout)"][1900 - spike] = 1.31
+        path = tmp_path / f"chain_{spike}.txt"
+        write(path, table)
+        chain.main(["chain", str(path)])
+        assert "vout_max_v = 1.43\n" in capsys.readouterr().out
 
 
 def test_main_prints_no_figure_when_withheld(tmp_path, capsys):
