@@ -11,9 +11,10 @@ SIM     := signoff sim $(CONFIG) --samples 0
 OUT     := build/signoff
 RUNS    := build/runs
 CORNERS := tt slow fast
+JOBS    ?= 3
 
-.PHONY: all deps chain test pytest signoff tables match dr dr-ldo-dc dr-ldo-loop \
-        dr-cold-start dr-lim-leak dr-ldo-step dr-chain-t0 dr-timing clean
+.PHONY: all deps chain test pytest signoff tables match range stress crossings \
+        dr dr-ldo-dc dr-ldo-loop dr-cold-start dr-lim-leak dr-ldo-step dr-chain-t0 dr-timing clean
 
 # ---------------------------------------------------------------- main job
 
@@ -50,6 +51,35 @@ tables:
 match:
 	$(PYTHON) -m leprect.match
 
+# ---------------------------------------------------------------- recorded runs outside CI
+
+# The chain at three input powers and a +6 dBm cold start, at each corner.
+# One corner a call, as in dr-cold-start.
+range:
+	mkdir -p $(RUNS)
+	pids=""; for corner in $(CORNERS); do \
+	  $(SIM) chain --corner $$corner --at prf_dbm=0,3,6 -j 3 --out $(OUT)/range_chain_$$corner > $(RUNS)/range_chain_$$corner.log & pids="$$pids $$!"; \
+	  $(SIM) cold_start --corner $$corner --at prf_dbm=6 --out $(OUT)/range_cold_$$corner > $(RUNS)/range_cold_$$corner.log & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || exit 1; done
+	cat $(RUNS)/range_chain_*.log $(RUNS)/range_cold_*.log
+
+# Device voltages in rect and lim during the +6 dBm start of the clamp bench.
+stress:
+	mkdir -p $(RUNS)
+	pids=""; for corner in $(CORNERS); do \
+	  $(SIM) stress --corner $$corner --out $(OUT)/stress_$$corner > $(RUNS)/stress_$$corner.log & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || exit 1; done
+	for corner in $(CORNERS); do \
+	  cat $(RUNS)/stress_$$corner.log; \
+	  grep worst $(OUT)/stress_$$corner/spec/stress/$$corner/post.log | sed "s/^/$$corner: /"; \
+	done | tee $(RUNS)/stress.log
+
+# Each block's shortest benches at the crossings of the ranges, judged by
+# their rows; a configuration of its own, so CI does not run it.
+crossings:
+	mkdir -p $(RUNS)
+	signoff run crossings/crossings.toml -j $(JOBS) --out $(OUT)/crossings | tee $(RUNS)/crossings.log
+
 # ---------------------------------------------------------------- design-review runs
 
 dr: dr-ldo-dc dr-ldo-loop dr-cold-start dr-lim-leak dr-ldo-step dr-chain-t0 dr-timing
@@ -69,7 +99,7 @@ dr-cold-start:
 	mkdir -p $(RUNS) plots
 	pids=""; for corner in $(CORNERS); do \
 	  $(SIM) cold_start --corner $$corner --out $(OUT)/cold_start_$$corner > $(RUNS)/cold_start_$$corner.log & pids="$$pids $$!"; \
-	done; for pid in $$pids; do wait $$pid; done
+	done; for pid in $$pids; do wait $$pid || exit 1; done
 	cat $(RUNS)/cold_start_*.log
 	$(PYTHON) -m leprect.plots cold_start $(OUT)/cold_start_tt/spec/cold_start/tt plots/cold_start_tt.png
 
