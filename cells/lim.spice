@@ -63,11 +63,4 @@ xrpd  g     vss vss         sky130_fd_pr__res_xhigh_po w=0.35 l=80              
 xmdio g     g   vss   vss   sky130_fd_pr__nfet_01v8   w=1  l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ mirror input, 1/40 of the shunt
 xmsh  vrect g   vss   vss   sky130_fd_pr__nfet_01v8   w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ 2 mA near Vgs 1.1 V, L 0.5 for leakage
 
-* ---------------------------------------------------------------- wiring
-
-cwo1  o1  vss 5f   $ wire estimate, removed when drawn
-cwg   g   vss 10f  $ wire estimate, removed when drawn
-cwtap tap vss 3f   $ wire estimate, removed when drawn
-cwmd  md  vss 3f   $ wire estimate, removed when drawn
-cwoc  oc  vss 3f   $ wire estimate, removed when drawn
 .ends lim

@@ -41,29 +41,8 @@ xn2n  in2n in2p vmid vmid  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 a
 xp2p  in2p in2n vrect vrect sky130_fd_pr__pfet_01v8    w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.90  $ as xp1p
 xp2n  in2n in2p vrect vrect sky130_fd_pr__pfet_01v8    w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.90  $ matches xp2p
 
-* isolated p-well and deep n-well, the n-well ring on vrect
-xdpw  vmid vrect sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50   $ p-well around xn2p and xn2n
-xddn  vss  vrect sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80   $ deep n-well with its ring
-
 * ---------------------------------------------------------------- storage
 
 xcst  vrect vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55   $ 100 pF, bottom plate on vss
 
-* ---------------------------------------------------------------- parasitics
-
-* The coupling capacitors have their bottom plates on rfp and rfn, where the
-* match drives them, so they load the stage nodes least. Every MIM here
-* names its top plate first.
-cbp1p rfp  vss 13f   $ MIM bottom plate estimate, removed when drawn
-cbp1n rfn  vss 13f   $ MIM bottom plate estimate, removed when drawn
-cbp2p rfp  vss 13f   $ MIM bottom plate estimate, removed when drawn
-cbp2n rfn  vss 13f   $ MIM bottom plate estimate, removed when drawn
-
-cwrfp rfp  vss 8f    $ wire estimate, removed when drawn
-cwrfn rfn  vss 8f    $ wire estimate, removed when drawn
-cw1p  in1p vss 3f    $ wire estimate, removed when drawn
-cw1n  in1n vss 3f    $ wire estimate, removed when drawn
-cw2p  in2p vss 3f    $ wire estimate, removed when drawn
-cw2n  in2n vss 3f    $ wire estimate, removed when drawn
-cwmid vmid vss 5f    $ wire estimate, removed when drawn
 .ends rect
