@@ -281,61 +281,87 @@ def rectifier(cx, cy):
 
 # ---------------------------------------------------------------- limiter
 
-LIM_RISERS = ("vss", "vrect", "ibl", "tail", "md", "o1", "g")
-LIM_UPPER = ("o1", "g", "md", "tail", "ibl", "vref", "tap", "u1", "u3", "d2", "z2", "vrect", "vss")
-LIM_LOWER = ("vss", "vrect", "ibl", "tail", "o1", "md", "g")
+LIM_UPPER = ("tap", "o1", "vss", "md", "tail", "ibl", "g", "vref", "u1", "u3", "d2", "z2", "vrect")
+LIM_LOWER = ("o1", "vss", "md", "tail", "g", "vrect", "ibl")
 LIM_BOTTOM = ("vss", "vrect", "oc", "u2", "u4", "d1", "z1")
 ROW_TOP = 93.0             # limiter transistors' rings
 UPPER_Y = 94.5             # first upper track
-RES_Y = 50.4               # resistor row centre
+RES_Y = 50.4               # resistor rows' centre
 BOTTOM_Y = 6.0             # first bottom track
+ROW_GAP = 1.5              # between limiter cells
 
-# cell, gate nets by finger, stripe nets, body
-LIM_MOS = (
-    ("lim_tail",   ["ibl"] * 2, ["ibl", "vss", "tail"], "vss"),
-    ("lim_pair",   ["tail", "tap", "tap", "vref", "vref", "vref", "vref", "tap", "tap", "tail"],
-                   pattern_nets("dAABBBBAAd", {"A": "o1", "B": "md"}, "tail"), "vss"),
-    ("lim_mirror", ["vrect"] + ["md"] * 8 + ["vrect"],
-                   pattern_nets("dAABBBBAAd", {"A": "md", "B": "o1"}, "vrect"), "vrect"),
-    ("lim_clamp",  ["o1"] * 2, ["o1", "md", "o1"], "vss"),
-    ("lim_driver", ["o1"] * 4, ["vrect", "g", "vrect", "g", "vrect"], "vrect"),
-    ("lim_sense",  ["g"], ["g", "vss"], "vss"),
-    ("lim_shunt",  ["g"] * 8, ["vss", "vrect"] * 4 + ["vss"], "vss"),
+# The row, left to right. Transistors: gate nets by finger, stripe nets, body,
+# risers in the gap after the cell. Resistor rows: (top, bottom) nets by unit.
+LIM_ROW = (
+    ("lim_divider", [("vss", "vss"), ("u1", "vrect"), ("d2", "vss"), ("u1", "u2"), ("u3", "u2"),
+                     ("d2", "d1"), ("u3", "u4"), ("tap", "u4"), ("tap", "d1"), ("vss", "vss")]),
+    ("lim_pair",    ["tail", "tap", "tap", "vref", "vref", "vref", "vref", "tap", "tap", "tail"],
+                    pattern_nets("dAABBBBAAd", {"A": "o1", "B": "md"}, "tail"), "vss", ()),
+    ("lim_tail",    ["ibl"] * 2, ["ibl", "vss", "tail"], "vss", ("tail", "ibl")),
+    ("lim_mirror",  ["vrect"] + ["md"] * 8 + ["vrect"],
+                    pattern_nets("dAABBBBAAd", {"A": "md", "B": "o1"}, "vrect"), "vrect", ("md",)),
+    ("lim_clamp",   ["o1"] * 2, ["o1", "md", "o1"], "vss", ("o1",)),
+    ("lim_driver",  ["o1"] * 4, ["vrect", "g", "vrect", "g", "vrect"], "vrect", ()),
+    ("lim_sense",   ["g"], ["g", "vss"], "vss", ("g",)),
+    ("lim_shunt",   ["g"] * 8, ["vss", "vrect"] * 4 + ["vss"], "vss", ()),
+    ("lim_pulldown", [("vss", "vss"), ("g", "vss"), ("o1", "z1"), ("z2", "z1"), ("z2", "oc"), ("vss", "vss")]),
 )
 
-# resistor row, left to right: (top, bottom)
-LIM_RES = (("vss", "vss"), ("u1", "vrect"), ("u1", "u2"), ("d2", "vss"), ("u3", "u2"), ("d2", "d1"),
-           ("u3", "u4"), ("tap", "u4"), ("tap", "d1"), ("vss", "vss"), ("g", "vss"),
-           ("o1", "z1"), ("z2", "z1"), ("z2", "oc"), ("vss", "vss"))
-
-# capacitor, centre, top plate net, bottom plate net, channel
+# capacitor, centre from the cell named, top plate net, bottom plate net, channel
 LIM_MIM = (
-    ("mim_inj", (22.0, 67.0), "ibl", "vrect", "lower"),
-    ("mim_cf1", (40.0, 75.0), "o1", "vss", "lower"),
-    ("mim_cf2", (49.0, 76.0), "o1", "vrect", "lower"),
-    ("mim_cc1", (22.0, 30.0), "oc", "vss", "bottom"),
-    ("mim_cc2", (45.0, 30.0), "oc", "vrect", "bottom"),
-    ("mim_ff",  (70.0, 110.0), "tap", "vrect", "upper"),
+    ("mim_inj", "lim_tail",    (0.0, -24.0), "ibl", "vrect", "lower"),
+    ("mim_cf1", "lim_clamp",   (0.0, -16.0), "o1", "vss", "lower"),
+    ("mim_cf2", "lim_driver",  (3.0, -16.0), "o1", "vrect", "lower"),
+    ("mim_cc1", "lim_shunt",   (0.0, -62.0), "oc", "vss", "bottom"),
+    ("mim_cc2", "lim_mirror",  (0.0, -62.0), "oc", "vrect", "bottom"),
+    ("mim_ff",  "lim_pair",    (-8.0, 4.2), "tap", "vrect", "upper"),
 )
+
+
+def resistors(name, x, nets, upper, bottom):
+    """A row of resistor units; top ends to the upper channel, bottom ends to the bottom one."""
+    row = Device(name, x, RES_Y)
+    pads = row.shapes("m1")
+    for end, high in ((0, True), (1, False)):
+        side = sorted((r for r in pads if ((r[1] + r[3]) / 2 > RES_Y) == high), key=lambda r: r[0])
+        for r, ends in zip(side, nets):
+            px, py = (r[0] + r[2]) / 2, (r[1] + 0.4) if high else (r[3] - 0.4)
+            via(px, py, "m1", "m2", STRIPE_PADS)
+            (upper if high else bottom).stub(ends[end], px, py)
+    taps = row.shapes("tap")
+    tie = (min(r[0] for r in taps) + 0.085, min(r[1] for r in taps) + 0.085)
+    via(*tie, "li", "m2")
+    bottom.stub("vss", *tie)
+    return row
 
 
 def limiter(x0):
+    """Transistor row between an upper and a lower channel, resistor rows reaching a bottom one."""
     upper = Channel(UPPER_Y, LIM_UPPER, downward=False)
-    x = x0 + 10.0
-    lowest = ROW_TOP
-    devices = []
-    for name, gates, stripes, body in LIM_MOS:
-        ring = [r for r in rects(load(name), "tap")]
-        left, ceiling = min(r[0] for r in ring), max(r[3] for r in ring)
-        width = max(r[2] for r in ring) - left
-        device = Mos(name, x - left, ROW_TOP - ceiling)
-        devices.append((device, gates, stripes, body))
-        lowest = min(lowest, device.ring[1])
-        x += width + 1.5
-    lower = Channel(lowest - 1.2, LIM_LOWER)
     bottom = Channel(BOTTOM_Y, LIM_BOTTOM)
+    lows, placed, risers = [], {}, {"vss": x0 + 1.0, "vrect": x0 + 1.0 + RISER_PITCH}
+    x = x0 + 4.0
+    for item in LIM_ROW:
+        cell = load(item[0])
+        ring = rects(cell, "tap")
+        left, right, ceiling = min(r[0] for r in ring), max(r[2] for r in ring), max(r[3] for r in ring)
+        if len(item) == 2:
+            placed[item[0]] = resistors(item[0], x - left, item[1], upper, bottom)
+            x += right - left + ROW_GAP
+            continue
+        device = Mos(item[0], x - left, ROW_TOP - ceiling)
+        placed[item[0]] = device
+        lows.append(device.ring[1])
+        x += right - left + ROW_GAP
+        for net in item[4]:
+            risers[net] = x - 0.2
+            x += RISER_PITCH
+    lower = Channel(min(lows) - 1.2, LIM_LOWER)
 
-    for device, gates, stripes, body in devices:
+    for item in LIM_ROW:
+        if len(item) == 2:
+            continue
+        device, (name, gates, stripes, body, _) = placed[item[0]], item
         for gate in device.top_pads:
             gx, gy = device.gate_via(gate, True)
             upper.stub(gates[device.finger(gate)], gx, gy)
@@ -346,34 +372,18 @@ def limiter(x0):
         device.ring_tie(*tie, "m2")
         lower.stub(body, *tie)
 
-    resistor = Device("lim_res", x + 1.0 + 6.76, RES_Y)
-    pads = resistor.shapes("m1")
-    for ends, side in ((0, True), (1, False)):
-        row = sorted((r for r in pads if ((r[1] + r[3]) / 2 > RES_Y) == side), key=lambda r: r[0])
-        for r, nets in zip(row, LIM_RES):
-            px, py = (r[0] + r[2]) / 2, (r[1] + 0.4) if side else (r[3] - 0.4)
-            via(px, py, "m1", "m2", STRIPE_PADS)
-            (upper if side else bottom).stub(nets[ends], px, py)
-    taps = resistor.shapes("tap")
-    tie = (min(r[0] for r in taps) + 0.085, min(r[1] for r in taps) + 0.085)
-    via(*tie, "li", "m2")
-    bottom.stub("vss", *tie)
-
     channels = {"upper": upper, "lower": lower, "bottom": bottom}
-    for name, (cx, cy), top_net, bottom_net, side in LIM_MIM:
-        cap = Device(name, x0 + cx, cy)
-        plate = [r for r in cap.shapes("m4")]
-        plate.sort(key=lambda r: r[2] - r[0])
-        bar, plate = plate[0], plate[1]
+    for name, anchor, (dx, dy), top_net, bottom_net, side in LIM_MIM:
+        ax, ay = placed[anchor].x, placed[anchor].y
+        cap = Device(name, ax + dx, (lower.y["ibl"] if dy < 0 else upper.y["vrect"]) + dy)
+        plates = sorted(cap.shapes("m4"), key=lambda r: r[2] - r[0])
+        bar, plate = plates[0], plates[1]
         channel = channels[side]
-        up = channel.y[top_net] > cy
-        for net, r in ((top_net, plate), (bottom_net, bar)):
-            sx = (r[0] + r[2]) / 2 if r is bar else r[0] + 1.0
-            sy = r[3] - 0.3 if up else r[1] + 0.3
-            channel.stub(net, sx, sy, "m4")
+        up = channel.y[top_net] > cap.y
+        for net, r, sx in ((top_net, plate, (plate[0] + plate[2]) / 2), (bottom_net, bar, (bar[0] + bar[2]) / 2)):
+            channel.stub(net, sx, r[3] - 0.3 if up else r[1] + 0.3, "m4")
 
-    for k, net in enumerate(LIM_RISERS):
-        rx = x0 + 1.0 + k * RISER_PITCH
+    for net, rx in risers.items():
         ys = []
         for channel in channels.values():
             if net in channel.y and channel.xs[net]:
@@ -387,7 +397,7 @@ def limiter(x0):
     label("m3", min(lower.xs["ibl"]) + 0.5, lower.y["ibl"], "ibl")
     label("m3", min(upper.xs["tap"]) + 0.5, upper.y["tap"], "xlim/tap")
     label("m3", min(upper.xs["g"]) + 0.5, upper.y["g"], "xlim/g")
-    return x0 + 1.0, x0 + 1.0 + RISER_PITCH      # vss and vrect risers
+    return risers["vss"], risers["vrect"]
 
 
 # ---------------------------------------------------------------- capacitor array

@@ -40,7 +40,8 @@ device lim_clamp  nfet_01v8_lvt {w 5   l 0.5 nf 2  botc 0}
 device lim_driver pfet_01v8     {w 4   l 0.5 nf 4  botc 0}
 device lim_sense  nfet_01v8     {w 1   l 0.5 nf 1  botc 0}
 device lim_shunt  nfet_01v8     {w 5   l 0.5 nf 8  botc 0}
-device lim_res    res_xhigh_po_0p35 {l 80 nx 15}
+device lim_divider res_xhigh_po_0p35 {l 80 nx 10}
+device lim_pulldown res_xhigh_po_0p35 {l 80 nx 6}
 
 device mim_ff   cap_mim_m3_1 {w 4.85 l 4.85}
 device mim_inj  cap_mim_m3_1 {w 22.2 l 22.2}
