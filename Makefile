@@ -12,7 +12,7 @@ OUT     := build/signoff
 RUNS    := build/runs
 CORNERS := tt slow fast
 
-.PHONY: all deps chain test pytest signoff tables match dr dr-ldo-dc dr-ldo-loop \
+.PHONY: all deps chain gds test pytest signoff tables match dr dr-ldo-dc dr-ldo-loop \
         dr-cold-start dr-lim-leak dr-ldo-step dr-chain-t0 dr-timing clean
 
 # ---------------------------------------------------------------- main job
@@ -26,6 +26,17 @@ chain: deps
 	mkdir -p $(RUNS) plots
 	$(SIM) chain --corner tt --out $(OUT)/chain | tee $(RUNS)/chain_tt.log
 	$(PYTHON) -m leprect.plots chain $(OUT)/chain/spec/chain/tt plots/chain_startup.png
+
+# ---------------------------------------------------------------- layout
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds:
+	python3 -m pip install -q --disable-pip-version-check gdstk
+	mkdir -p build/gds plots
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > build/gds/devices.log 2>&1
+	python3 layout/core.py build/gds/core.gds
+	$(PYTHON_EXE) layout/plot.py build/gds/core.gds plots/core_layout.png 700
 
 # ---------------------------------------------------------------- tests
 

@@ -50,7 +50,7 @@ xcinj ibl vrect sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF, 2 uA at 2 V/us
 * keeps the driver off while a discharged rail rises before the amplifier has
 * headroom. The series resistor adds a zero near 100 kHz and isolates the
 * main capacitors from fast steps.
-xrz  o1 oc    vss sky130_fd_pr__res_xhigh_po w=0.35 l=240  $ 1.5 Mohm, zero below crossover
+xrz  o1 oc    vss sky130_fd_pr__res_xhigh_po w=0.35 l=240  $ 1.5 Mohm, zero below crossover; drawn as three 80 um units in series
 xcc1 oc vss   sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9  $ 650 fF, sets the slow loop
 xcc2 oc vrect sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1  $ 350 fF, bottom plate on vrect
 xcf1 o1 vss   sky130_fd_pr__cap_mim_m3_1 w=5    l=5     $ 52 fF, high-frequency part

@@ -15,6 +15,10 @@
 
 * ---------------------------------------------------------------- stage 1, vss to vmid
 
+* The coupling capacitors have their bottom plates on rfp and rfn, where the
+* match drives them, so they load the stage nodes least. Every MIM here
+* names its top plate first.
+
 xc1p  in1p rfp  sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ 1.27 pF, 14x the 89 fF that each stage node loads
 xc1n  in1n rfn  sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ matches xc1p
 
