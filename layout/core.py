@@ -6,6 +6,7 @@
 Usage: python3 layout/core.py [OUT_GDS]   (default build/gds/core.gds)
 """
 
+import math
 import sys
 from pathlib import Path
 
@@ -33,7 +34,8 @@ TRACK_PITCH = 0.9          # channel tracks, met3
 RISER_PITCH = 1.2          # channel risers, met4
 STAGE_GAP = 27.0           # stage 1 to stage 2, one coupling capacitor high
 SPINE = 5.6                # rectifier pair spines from the stage centre
-RAIL_X = (6.6, 7.6, 8.6)   # rectifier vss, vrect and vmid risers from the stage centre
+RAILS = ("vss", "vrect", "vmid")
+RAIL_X = (6.6, 7.6, 8.6)   # rectifier rail risers from the stage centre
 CAP_X = 12.0               # coupling capacitor edge from the stage centre
 RF_WIDTH = 2.0             # met4 of rfp, rfn and the stage inputs
 UNIT_X, UNIT_Y = 31.86, 31.0
@@ -97,14 +99,12 @@ def rects(cell, layer):
 
 
 class Device:
-    """A placed device cell, with its stripes, gate pads and ring in core coordinates."""
+    """A device cell placed at (x, y), mirrored left to right if asked."""
 
     def __init__(self, name, x, y, mirror=False):
         self.cell = load(name)
         self.x, self.y, self.sign = x, y, -1 if mirror else 1
-        top.add(gdstk.Reference(self.cell, (x, y), x_reflection=False, rotation=0,
-                                magnification=1) if not mirror else
-                gdstk.Reference(self.cell, (x, y), rotation=3.141592653589793, x_reflection=True))
+        top.add(gdstk.Reference(self.cell, (x, y), rotation=math.pi if mirror else 0, x_reflection=mirror))
 
     def at(self, x0, y0, x1, y1):
         xs = sorted((self.x + self.sign * x0, self.x + self.sign * x1))
@@ -115,6 +115,8 @@ class Device:
 
 
 class Mos(Device):
+    """A transistor cell with its stripes, gate pads and guard ring in core coordinates."""
+
     def __init__(self, name, x, y):
         super().__init__(name, x, y)
         diffusion = self.shapes("diff")[0]
@@ -255,8 +257,6 @@ def stage(cx, cy, rails, p, n, isolated):
         box("nwell", outer[0], hole[3], outer[2], pfet.ring[1] + 0.5)
     return cy + lift / 2
 
-
-RAILS = ("vss", "vrect", "vmid")
 
 
 def rectifier(cx, cy):
