@@ -50,7 +50,7 @@ xcinj ibl vrect sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF, 2 uA at 2 V/us
 * keeps the driver off while a discharged rail rises before the amplifier has
 * headroom. The series resistor adds a zero near 100 kHz and isolates the
 * main capacitors from fast steps.
-xrz  o1 oc    vss sky130_fd_pr__res_xhigh_po w=0.35 l=240  $ 1.5 Mohm, zero below crossover
+xrz  o1 oc    vss sky130_fd_pr__res_xhigh_po w=0.35 l=240  $ 1.5 Mohm, zero below crossover; drawn as three 80 um units in series
 xcc1 oc vss   sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9  $ 650 fF, sets the slow loop
 xcc2 oc vrect sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1  $ 350 fF, bottom plate on vrect
 xcf1 o1 vss   sky130_fd_pr__cap_mim_m3_1 w=5    l=5     $ 52 fF, high-frequency part
@@ -63,11 +63,4 @@ xrpd  g     vss vss         sky130_fd_pr__res_xhigh_po w=0.35 l=80              
 xmdio g     g   vss   vss   sky130_fd_pr__nfet_01v8   w=1  l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ mirror input, 1/40 of the shunt
 xmsh  vrect g   vss   vss   sky130_fd_pr__nfet_01v8   w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ 2 mA near Vgs 1.1 V, L 0.5 for leakage
 
-* ---------------------------------------------------------------- wiring
-
-cwo1  o1  vss 5f   $ wire estimate, removed when drawn
-cwg   g   vss 10f  $ wire estimate, removed when drawn
-cwtap tap vss 3f   $ wire estimate, removed when drawn
-cwmd  md  vss 3f   $ wire estimate, removed when drawn
-cwoc  oc  vss 3f   $ wire estimate, removed when drawn
 .ends lim
