@@ -13,7 +13,7 @@ RUNS    := build/runs
 CORNERS := tt slow fast
 JOBS    ?= 3
 
-.PHONY: all deps chain gds test pytest signoff tables match range stress crossings \
+.PHONY: all deps chain gds test pytest signoff tables match range stress crossings gate-resistance \
         dr dr-ldo-dc dr-ldo-loop dr-cold-start dr-lim-leak dr-ldo-step dr-chain-t0 dr-timing clean
 
 # ---------------------------------------------------------------- main job
@@ -46,7 +46,7 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	mkdir -p build
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -59,8 +59,9 @@ signoff:
 tables:
 	$(PYTHON) -m leprect.tables build/tables
 
-match:
-	$(PYTHON) -m leprect.match
+match: gds
+	signoff extract signoff/core.toml core
+	$(PYTHON) -m leprect.match build/extracted/core.spice
 
 # ---------------------------------------------------------------- recorded runs outside CI
 
@@ -84,6 +85,12 @@ stress:
 	  cat $(RUNS)/stress_$$corner.log; \
 	  grep worst $(OUT)/stress_$$corner/spec/stress/$$corner/post.log | sed "s/^/$$corner: /"; \
 	done | tee $(RUNS)/stress.log
+
+# pce_core on the extracted core with and without estimated gate resistors
+# on the rectifier, which extraction leaves out.
+gate-resistance: gds
+	mkdir -p $(RUNS)
+	$(SIM) gate_resistance --corner tt --out $(OUT)/gate_resistance | tee $(RUNS)/gate_resistance.log
 
 # Each block's shortest benches at the crossings of the ranges, judged by
 # their rows; a configuration of its own, so CI does not run it.
