@@ -165,32 +165,99 @@ schematic at the corner named.
    30 minutes. The clamp's second event starts from a preset released by
    bench switches instead.
 
-5. Benches
+5. Layout of the core
+=====================
+
+5.1 Device cells not found
+   gdstk stopped with a missing cell (lim_tail), because Magic names a cell
+   saved as build/gds/devices/NAME by its path. The device script now
+   changes into that folder before `save` and `gds write`.
+
+5.2 Stray met3 strip
+   A 139 um met3 strip ran off the right edge, because a stripe position
+   already in core coordinates had the stage centre added again. The
+   absolute position is used.
+
+5.3 Metal spacing on finger stripes
+   Magic's DRC found m1.2 and m2.2 errors at every pair. The default 0.36 and
+   0.4 um via pads sat on stripes 0.48 um apart, and 0.45 um from the next
+   strap at the strap ends. Minimum pads are used there (m1 0.26 by 0.36 um,
+   m2 0.26 by 0.32 um on stripes, m2 0.37 by 0.28 um at strap ends).
+
+5.4 Met3 notches and minimum area
+   0.5 um via pads on 0.4 um tracks at a 0.79 um stub pitch broke m3.2. Pads
+   are now as wide as the track, except inside a met2 to met4 stack, where a
+   narrow met3 pad broke m3.6 (minimum area) and 0.5 um pads stay.
+
+5.5 MIM spacing
+   Limiter tracks and the feed-forward capacitor's plate came within 1.2 to
+   1.34 um of another MIM bottom plate (capm.2b, capm.11). The array moved
+   5 um to the right and the capacitor moved up.
+
+5.6 Port label off its net
+   LVS reported vref one gate short, because its label sat where its track
+   does not run. Labels are placed on each track's first stub.
+
+5.7 Limiter rails cut off
+   After the array moved, the limiter's vrect and vss wires ended outside the
+   capacitor units and LVS found a separate vrect piece. They are routed into
+   a unit's top plate and a met3 tab on the plate.
+
+5.8 Limiter wiring loads
+   The first extraction gave 20 fF on the tap, 46 fF on o1, 40 fF on g and
+   10.4 fF from o1 to g, because every net's track ran the limiter's whole
+   width to risers at the far left. The divider now sits next to the pair,
+   the pull-down and zero resistors form a second row beside the shunt, the
+   risers stand beside their cells, and vss runs between o1 and g. The
+   extracted loads are 13.4, 34.5 and 20.6 fF, with 2.4 fF from o1 to g.
+
+5.9 Clamp margin on the extracted core
+   The tap's 13.4 fF (3 fF estimated on the schematic) delays the clamp. The
+   clamp bench at slow on the extracted core peaks at 1.915 V, 34 mV above
+   the schematic's 1.881 V, and the row keeps 35 mV of margin.
+
+5.10 Match tuning from zero initial conditions
+   The first tuning pass on the extracted core reported a rectifier
+   efficiency of -697 %, because `uic` started the limiter's slow nodes at
+   0 V and the shunt conducted milliamperes into the held rail. The tuner
+   now starts from an operating point with the stage nodes' initial
+   conditions, as the pce bench does.
+
+5.11 Gate resistance raises PCE
+   With the estimated gate resistance added to each rectifier transistor
+   (78 ohm a nfet and 59 ohm a pfet, from 48.2 ohm per square over a third
+   of a finger and one poly contact), pce_core at typical on the extracted
+   core rose from 46.76 to 48.42 % with the match tuned on the schematic.
+   The resistors damp the stage inputs, and the match was not retuned for
+   them, so the estimate stays a run of its own and no figure is taken from
+   it.
+
+6. Benches
 ==========
 
-5.1 iq bench held to picosecond steps
+6.1 iq bench held to picosecond steps
    With no RF, the cross-coupled stages of the rectifier settle as latches and
    ring the match's inductors against the coupling capacitors near 1.4 GHz, so
    a 40 us transient took 17 minutes. The antenna is a DC path through the
    match at no RF, so the bench ties rfp and rfn to ground through 60 ohm; the
    run now takes 28 s for the same current.
 
-5.2 Transient card in the control block
+6.2 Transient card in the control block
    `tran 20p {tstop}` inside .control is not evaluated, so ngspice read TSTOP
    as zero. The chain bench now carries a .tran card and calls `run`.
 
-5.3 Norton rail off by tens of millivolts
+6.3 Norton rail off by tens of millivolts
    A fixed Norton current set for the first regulator left the rail 35 to
    57 mV above vdd in ldo_step once the regulator's draw changed. Each LDO bench
    now holds the rail at vdd for a first operating point, reads the draw, and
    sets the Norton current from it, so the rail reads vdd within 3 mV.
 
-5.4 False operating point in the regulator's DC sweep
+6.4 False operating point in the regulator's DC sweep
    A falling sweep at no load jumped to a false solution (OTA output at
    -0.89 V, vout above the rail) where a plain operating point was sound. The
    sweeps now rise from 1.0 V.
 
-5.5 Time point written twice
+6.5 Time point written twice
    In the first clean-clone CI run the chain at fast and one slow mismatch
    sample gave no figure, because ngspice wrote the last time point twice and
    the wave reader refused a time that did not rise. The reader now keeps one
