@@ -4,26 +4,42 @@
 
 * The rail comparator compares tap with vref, and its output okn goes low
 * once the rail is high enough. While okn is high, xsw shorts xrd, so the
-* rail must reach 1.41 V. After release the tap ratio rises and the rail
-* must fall to 1.34 V. A second comparator holds the release until vout is
-* above about 1.12 V, because the rail passes 1.41 V long before the 200 pF
-* output has charged. Both comparator outputs are active low, so that high,
-* their power-up state, means reset. The output gate is a set-reset cell in
-* the vout domain. Release needs both comparators and only the rail
-* comparator resets, so a sag of vout under load does not toggle por_n.
+* rail must reach 1.425 V. After release the tap ratio rises and the rail
+* must fall to 1.368 V. A second comparator holds the release until vout is
+* above about 1.12 V, because the rail passes 1.425 V long before the 200 pF
+* output has charged. Both comparator outputs are active low, so that high
+* means reset. The output gate is a set-reset cell in the vout domain.
+* Release needs both comparators and only the rail comparator resets, so a
+* sag of vout under load does not toggle por_n.
+
+* Brown-out. With the RF lost the rail falls at about 0.5 V/us, and the
+* regulator drops out 100 to 200 mV below the falling threshold. xcff and
+* xcbt make the tap a compensated divider, so it follows the falling rail
+* without the lag of its gate load, and a second stage on the rail
+* comparator sources microamperes into okn once the pair tips.
+
+* Power-up. Until the bias runs the comparator outputs are not driven, so
+* the pull-up of por_n goes through xsb, which stays open while bok is high.
+* bok rises with the rail through xcbk and is pulled down only by a sink
+* from the bias. A fast rise of the rail can lift bok, which opens the
+* pull-up but never pulls por_n low.
 
 .subckt por vrect vref ibp vout por_n vss
 
-* ---------------------------------------------------------------- rail divider, 7.2 Mohm
+* ---------------------------------------------------------------- rail divider, 7.1 Mohm
 
 xra1 vrect ra1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.7  $ upper, 4 x 1.0 Mohm
 xra2 ra1   ra2  vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.7  $ upper segment
 xra3 ra2   ra3  vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.7  $ upper segment
 xra4 ra3   tap  vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.7  $ upper segment
-xrc1 tap   rc1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=134    $ lower, 3 x 0.99 Mohm
-xrc2 rc1   rc2  vss sky130_fd_pr__res_xhigh_po w=0.35 l=134    $ lower segment
-xrc3 rc2   hys  vss sky130_fd_pr__res_xhigh_po w=0.35 l=134    $ lower segment
-xrd  hys   vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=38     $ 280 kohm, falling threshold 1.34 V
+xrc1 tap   rc1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=132.17 $ lower, 3 x 0.975 Mohm, release 1.422 V
+xrc2 rc1   rc2  vss sky130_fd_pr__res_xhigh_po w=0.35 l=132.17 $ lower segment
+xrc3 rc2   hys  vss sky130_fd_pr__res_xhigh_po w=0.35 l=132.17 $ lower segment
+xrd  hys   vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=31.1   $ 229 kohm, falling threshold 1.364 V
+
+* tap follows a rail ramp
+xcff vrect tap  sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF, feed-forward across the upper part
+xcbt tap   vss  sky130_fd_pr__cap_mim_m3_1 w=6 l=6    $ 74 fF, with the pair gate the tap leads a falling rail slightly
 
 * ---------------------------------------------------------------- output divider, 12 Mohm
 
@@ -39,15 +55,19 @@ xvb4 vb3   vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=218    $ lower segment
 * ---------------------------------------------------------------- bias
 
 xmb  ibp   ibp  vss vss sky130_fd_pr__nfet_01v8 w=1.25  l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ diode for the 250 nA of ibp
-xmtr tailr ibp  vss vss sky130_fd_pr__nfet_01v8 w=0.625 l=4 ad=0.18 as=0.18 pd=1.83 ps=1.83  $ rail comparator tail, 125 nA
+xmtr tailr ibp  vss vss sky130_fd_pr__nfet_01v8 w=10    l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ rail comparator tail, 2 uA for speed
+xmsk okn   ibp  vss vss sky130_fd_pr__nfet_01v8 w=1.25  l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ second stage sink, 250 nA, idle once released
 xmtv tailv ibp  vss vss sky130_fd_pr__nfet_01v8 w=0.625 l=4 ad=0.18 as=0.18 pd=1.83 ps=1.83  $ output comparator tail, 125 nA
+xmbk bok   ibp  vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 80 nA, bok falls after the comparators settle
 
 * ---------------------------------------------------------------- rail comparator
 
-xm1r mirr  vref tailr vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 20 um2, offset x 2.35 at the rail
-xm2r okn   tap  tailr vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matched to xm1r
-xmar mirr  mirr vrect vrect sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 9 um2, settles within the bias start
-xmor okn   mirr vrect vrect sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matched to xmar
+* tap drives the diode side, so okn rises as the tap falls below vref
+xm1r mirr  tap  tailr vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=6 ad=4.35 as=5.8 pd=30 ps=40.6  $ 60 um2 for offset, x 2.37 at the rail; low Vt keeps the tail in saturation
+xm2r cmp   vref tailr vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=6 ad=4.35 as=5.8 pd=30 ps=40.6  $ matched to xm1r
+xmar mirr  mirr vrect vrect sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong inversion, low gm hides its mismatch; low Vt for headroom
+xmor cmp   mirr vrect vrect sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to xmar
+xmcs okn   cmp  vrect vrect sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ trips near balance, small gate; short L shifts it at ff, 85 C
 
 * ---------------------------------------------------------------- output comparator
 
@@ -56,19 +76,19 @@ xm2v voutn vtap tailv vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xmav mirv  mirv vrect vrect sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror
 xmov voutn mirv vrect vrect sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to xmav
 
-* ---------------------------------------------------------------- power-up state
+* ---------------------------------------------------------------- bias detector
 
-* The bias starts microseconds after the rail, and an unbiased 5T output
-* can settle low. These capacitors lift okn, voutn and hold with their
-* supplies, so the comparators read reset and the set-reset cell starts in
-* reset. On the rail ramp of the benches they carry well under 1 nA.
-xcuk vrect okn   sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ 20 fF, okn starts high
-xcuv vrect voutn sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ 53 fF, voutn starts high
-xcuh vout  hold  sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ 53 fF, hold starts high
+xcbk vrect bok sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 53 fF, bok starts at the rail
+
+* two inverters square the slow fall of bok, so the release edge is sharp
+xi1n bokn  bok   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, brief shoot-through
+xi1p bokn  bok   vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, brief shoot-through
+xi2n bokd  bokn  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, brief shoot-through
+xi2p bokd  bokn  vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, brief shoot-through
 
 * ---------------------------------------------------------------- hysteresis switch
 
-xsw  hys   okn  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kohm against 280 kohm
+xsw  hys   okn  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 6 kohm against 229 kohm; short L leaks across xrd at ff, 85 C
 
 * ---------------------------------------------------------------- set-reset output, vout domain
 
@@ -76,7 +96,8 @@ xsw  hys   okn  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xsn1 por_n okn   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ reset
 xsn2 por_n voutn sn   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ held low until vout is up
 xsn3 sn    hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ released once por_n is high
-xsp1 sp    okn   vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ series pull-up
+xsb  sb    bokd  vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ open until the bias runs, wide for the stack
+xsp1 sp    okn   sb   vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ series pull-up
 xsp2 por_n voutn sp   vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ parallel pair
 xsp3 por_n hold  sp   vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ parallel pair
 xhn  hold  por_n vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ hold inverter
@@ -85,9 +106,11 @@ xpd  por_n vss   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 
 * ---------------------------------------------------------------- wiring
 
-cwtap  tap  vss 3f  $ wire estimate, removed when drawn
-cwvtap vtap vss 3f  $ wire estimate, removed when drawn
+cwtap  tap   vss 3f  $ wire estimate, removed when drawn
+cwvtap vtap  vss 3f  $ wire estimate, removed when drawn
+cwcmp  cmp   vss 3f  $ wire estimate, removed when drawn
 cwokn  okn   vss 5f  $ wire estimate, removed when drawn
 cwvn   voutn vss 5f  $ wire estimate, removed when drawn
+cwbok  bok   vss 3f  $ wire estimate, removed when drawn
 cwhold hold  vss 3f  $ wire estimate, removed when drawn
 .ends por
