@@ -20,9 +20,10 @@
 * 5 mV a step on the slow fall.
 .param tup=70u
 .param tfall=100u
-.param tend={tfall + (vhigh - vend)/slope}
-.param tmax={min(10n, 5m/slope)}
+.param tend={tfall+(vhigh-vend)/slope}
+.param tmax={min(20n,5m/slope)}
 .csparam tend={tend}
+.csparam tfall={tfall}
 .csparam tmax={tmax}
 vrail vsrc 0 pwl(0 0 2u {vlow} 60u {vlow} {tup} {vhigh} {tfall} {vhigh} {tend} {vend})
 rrail vsrc vrect 10
@@ -58,19 +59,19 @@ meas tran t_fall when level=0 fall=1 td=$&t_release
 meas tran vrail_fall_v find v(vrect) at=$&t_fall
 meas tran vout_fall_v  find v(vout)  at=$&t_fall
 
-* output while the load runs
+* output while the load runs, and while the rail falls
 meas tran vout_min_v min v(vout) from=$&t_release to=$&t_fall
 meas tran vout_max_v max v(vout) from=$&t_release to=$&t_fall
+meas tran vout_sag_v min v(vout) from=$&tfall to=$&t_fall
 
-* distance of the output from its window, negative when it leaves it
-let low = vout_min_v - 1.152
-let high = 1.248 - vout_max_v
-let window_mv = 500*(low + high - abs(low - high))
+* distance of the falling output above its window, negative once it leaves
+let sag_margin_mv = 1000*(vout_sag_v - 1.152)
 
 echo "vrail_fall_v = $&vrail_fall_v"
 echo "vout_fall_v = $&vout_fall_v"
 echo "vout_min_v = $&vout_min_v"
 echo "vout_max_v = $&vout_max_v"
-echo "window_mv = $&window_mv"
+echo "vout_sag_v = $&vout_sag_v"
+echo "sag_margin_mv = $&sag_margin_mv"
 .endc
 .end

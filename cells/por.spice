@@ -4,9 +4,9 @@
 
 * The rail comparator compares tap with vref, and its output okn goes low
 * once the rail is high enough. While okn is high, xsw shorts xrd, so the
-* rail must reach 1.425 V. After release the tap ratio rises and the rail
-* must fall to 1.368 V. A second comparator holds the release until vout is
-* above about 1.12 V, because the rail passes 1.425 V long before the 200 pF
+* rail must reach 1.43 V. After release the tap ratio rises and the rail
+* must fall to 1.374 V. A second comparator holds the release until vout is
+* above about 1.12 V, because the rail passes 1.43 V long before the 200 pF
 * output has charged. Both comparator outputs are active low, so that high
 * means reset. The output gate is a set-reset cell in the vout domain.
 * Release needs both comparators and only the rail comparator resets, so a
@@ -28,18 +28,18 @@
 
 * ---------------------------------------------------------------- rail divider, 7.1 Mohm
 
-xra1 vrect ra1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.7  $ upper, 4 x 1.0 Mohm
-xra2 ra1   ra2  vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.7  $ upper segment
-xra3 ra2   ra3  vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.7  $ upper segment
-xra4 ra3   tap  vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.7  $ upper segment
-xrc1 tap   rc1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=132.17 $ lower, 3 x 0.975 Mohm, release 1.422 V
-xrc2 rc1   rc2  vss sky130_fd_pr__res_xhigh_po w=0.35 l=132.17 $ lower segment
-xrc3 rc2   hys  vss sky130_fd_pr__res_xhigh_po w=0.35 l=132.17 $ lower segment
-xrd  hys   vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=31.1   $ 229 kohm, falling threshold 1.364 V
+xra1 vrect ra1  vss sky130_fd_pr__res_xhigh_po w=0.69 l=317.2  $ upper, 4 x 1.0 Mohm, 0.69 um for matching
+xra2 ra1   ra2  vss sky130_fd_pr__res_xhigh_po w=0.69 l=317.2  $ upper segment
+xra3 ra2   ra3  vss sky130_fd_pr__res_xhigh_po w=0.69 l=317.2  $ upper segment
+xra4 ra3   tap  vss sky130_fd_pr__res_xhigh_po w=0.69 l=317.2  $ upper segment
+xrc1 tap   rc1  vss sky130_fd_pr__res_xhigh_po w=0.69 l=308.11 $ lower, 3 x 0.972 Mohm, release 1.429 V
+xrc2 rc1   rc2  vss sky130_fd_pr__res_xhigh_po w=0.69 l=308.11 $ lower segment
+xrc3 rc2   hys  vss sky130_fd_pr__res_xhigh_po w=0.69 l=308.11 $ lower segment
+xrd  hys   vss  vss sky130_fd_pr__res_xhigh_po w=0.69 l=68.15  $ 215 kohm, falling threshold 1.374 V
 
 * tap follows a rail ramp
 xcff vrect tap  sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF, feed-forward across the upper part
-xcbt tap   vss  sky130_fd_pr__cap_mim_m3_1 w=6 l=6    $ 74 fF, with the pair gate the tap leads a falling rail slightly
+xcbt tap   vss  sky130_fd_pr__cap_mim_m3_1 w=3 l=3    $ 20 fF, with the pair gate the tap leads a falling rail slightly
 
 * ---------------------------------------------------------------- output divider, 12 Mohm
 
@@ -88,7 +88,7 @@ xi2p bokd  bokn  vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 
 
 * ---------------------------------------------------------------- hysteresis switch
 
-xsw  hys   okn  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 6 kohm against 229 kohm; short L leaks across xrd at ff, 85 C
+xsw  hys   okn  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 6 kohm against 215 kohm; short L leaks across xrd at ff, 85 C
 
 * ---------------------------------------------------------------- set-reset output, vout domain
 
