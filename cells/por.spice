@@ -55,10 +55,10 @@ xvb4 vb3   vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=218    $ lower segment
 * ---------------------------------------------------------------- bias
 
 xmb  ibp   ibp  vss vss sky130_fd_pr__nfet_01v8 w=1.25  l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ diode for the 250 nA of ibp
-xmtr tailr ibp  vss vss sky130_fd_pr__nfet_01v8 w=10    l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ rail comparator tail, 2 uA for speed
+xmtr tailr ibp  vss vss sky130_fd_pr__nfet_01v8 w=10    l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ rail comparator tail, 2.6 uA for speed (the narrow diode has the higher Vt)
 xmsk okn   ibp  vss vss sky130_fd_pr__nfet_01v8 w=1.25  l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ second stage sink, 250 nA, idle once released
 xmtv tailv ibp  vss vss sky130_fd_pr__nfet_01v8 w=0.625 l=4 ad=0.18 as=0.18 pd=1.83 ps=1.83  $ output comparator tail, 125 nA
-xmbk bok   ibp  vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 80 nA, bok falls after the comparators settle
+xmbk bok   ibp  vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 100 nA, bok falls after the comparators settle
 
 * ---------------------------------------------------------------- rail comparator
 
@@ -67,7 +67,7 @@ xm1r mirr  tap  tailr vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=6 ad=4.35 as=5
 xm2r cmp   vref tailr vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=6 ad=4.35 as=5.8 pd=30 ps=40.6  $ matched to xm1r
 xmar mirr  mirr vrect vrect sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong inversion, low gm hides its mismatch; low Vt for headroom
 xmor cmp   mirr vrect vrect sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to xmar
-xmcs okn   cmp  vrect vrect sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ trips near balance, small gate; short L shifts it at ff, 85 C
+xmcs okn   cmp  vrect vrect sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ trips near balance, small gate; at L 0.5 the trip moved at ff, 85 C
 
 * ---------------------------------------------------------------- output comparator
 
@@ -88,7 +88,7 @@ xi2p bokd  bokn  vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 
 
 * ---------------------------------------------------------------- hysteresis switch
 
-xsw  hys   okn  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 6 kohm against 215 kohm; short L leaks across xrd at ff, 85 C
+xsw  hys   okn  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 6 kohm against 215 kohm; at L 0.15 it leaked across xrd at ff, 85 C
 
 * ---------------------------------------------------------------- set-reset output, vout domain
 
