@@ -16,8 +16,8 @@
 * The rail rests at vlow while the bias starts and vout charges, then rises
 * to vhigh at 30 mV/us, so the load is released with vout regulated. After
 * a rest it falls to vend at slope (V/s), 0.5 V/us for the RF lost at
-* 100 uA. The time step follows the slope, so that the rail moves less than
-* 5 mV a step on the slow fall.
+* 100 uA. The time step is at most 20 ns and never lets the rail move more
+* than 5 mV.
 .param tup=70u
 .param tfall=100u
 .param tend={tfall+(vhigh-vend)/slope}
