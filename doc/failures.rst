@@ -223,14 +223,14 @@ schematic at the corner named.
    now starts from an operating point with the stage nodes' initial
    conditions, as the pce bench does.
 
-5.11 Gate resistance raises PCE
-   With the estimated gate resistance added to each rectifier transistor
-   (78 ohm a nfet and 59 ohm a pfet, from 48.2 ohm per square over a third
-   of a finger and one poly contact), pce_core at typical on the extracted
-   core rose from 46.76 to 48.42 % with the match tuned on the schematic.
-   The resistors damp the stage inputs, and the match was not retuned for
-   them, so the estimate stays a run of its own and no figure is taken from
-   it.
+5.11 Gate resistance left out of extraction
+   Extraction gives capacitance only. `make gate-resistance` adds the
+   estimated gate resistance to each rectifier transistor (78 ohm a nfet and
+   59 ohm a pfet, from 48.2 ohm per square over a third of a finger and one
+   poly contact) and runs pce_core at typical on the extracted core with the
+   match tuned there: 48.76 % without and 48.42 % with the resistors, so the
+   estimate costs 0.34 point. A first run read 46.76 and 48.42 %, because the
+   match was rewritten between its two halves, and was discarded.
 
 6. Benches
 ==========
