@@ -55,7 +55,7 @@ xswo  npo  pgate vout  0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 p
 .csparam trise={trise}
 
 .control
-save vrect vout xdut.xcore.xlim.g
+save vrect vout xdut.xcore.xlim_g
 
 * event 1: discharged rail and output
 tran 20p $&tstop1 0 20p

@@ -35,22 +35,23 @@ cdomain por_n 0 50f
 * Shunt current. Inner devices of the core are renumbered on extraction, and
 * with RF on the core's vrect pin carries the rectifier's current as well,
 * so a copy of the shunt in the bench sees the labelled shunt gate and the
-* rail, and its drain current is read.
-bgcopy gcopy 0 v = v(xdut.xcore.xlim.g)
+* rail, and its drain current is read. The core is extracted flat below the
+* schematic top, so its inner nets are spelled xlim_g, not xlim.g.
+bgcopy gcopy 0 v = v(xdut.xcore.xlim_g)
 brcopy rcopy 0 v = v(vrect)
 xshunt rcopy gcopy 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 .control
 set wr_singlescale
 set wr_vecnames
-save vrect vout por_n xdut.xcore.xlim.g
+save vrect vout por_n xdut.xcore.xlim_g
 save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xshunt.msky130_fd_pr__nfet_01v8[id]
 tran 20p $&tstop 0 20p
 
 let ibias = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
 let ishunt = @m.xshunt.msky130_fd_pr__nfet_01v8[id]
-let gate = v(xdut.xcore.xlim.g)
+let gate = v(xdut.xcore.xlim_g)
 
 * rail and shunt gate along the start
 meas tran vrail_0u5_v find v(vrect) at=0.5u

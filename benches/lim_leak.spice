@@ -26,8 +26,15 @@ vbias vrectb 0 {vhold}
 vrefs vrefs  0 {vref}
 rref  vrefs vref 10k
 
-xcore rfp rfn vrect vref ibl 0 core
+xcore rfp rfn vrect vref iblc 0 core
 xbias vrectb ibl ibo ibp 0 bias
+vibl  ibl iblc 0
+
+* Inner devices of the core are renumbered on extraction, so a copy of the
+* shunt in the bench sees the labelled shunt gate and the held rail, and its
+* drain current is read.
+bgcopy gcopy 0 v = v(xcore.xlim.g)
+xshunt vrect gcopy 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * bias clients, each a mirror input
 xloado ibo ibo 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,15 +42,15 @@ xloadp ibp ibp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 
 .control
 save i(vcore) i(vbias) v(xcore.xlim.g) v(xcore.xlim.tap)
-save @m.xcore.xlim.xmsh.msky130_fd_pr__nfet_01v8[id] @m.xcore.xlim.xmtd.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xshunt.msky130_fd_pr__nfet_01v8[id] i(vibl)
 save @m.xloado.msky130_fd_pr__nfet_01v8_lvt[id] @m.xloadp.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 10n 20u
-meas tran ishunt_a avg @m.xcore.xlim.xmsh.msky130_fd_pr__nfet_01v8[id] from=15u to=20u
+meas tran ishunt_a avg @m.xshunt.msky130_fd_pr__nfet_01v8[id] from=15u to=20u
 meas tran gate_v   avg v(xcore.xlim.g) from=15u to=20u
 meas tran tap_v    avg v(xcore.xlim.tap) from=15u to=20u
 meas tran icore_a  avg i(vcore) from=15u to=20u
 meas tran ibias_a  avg i(vbias) from=15u to=20u
-meas tran ibl_a    avg @m.xcore.xlim.xmtd.msky130_fd_pr__nfet_01v8_lvt[id] from=15u to=20u
+meas tran ibl_a    avg i(vibl) from=15u to=20u
 meas tran ibo_a    avg @m.xloado.msky130_fd_pr__nfet_01v8_lvt[id] from=15u to=20u
 meas tran ibp_a    avg @m.xloadp.msky130_fd_pr__nfet_01v8_lvt[id] from=15u to=20u
 

@@ -32,20 +32,21 @@ cpor por_n 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* every net of rect and lim; leprect.stress maps the devices onto them
+* every net of rect and lim, as the extracted core names them below the
+* schematic top; leprect.stress maps the devices onto them
 save rfp rfn vrect vref xdut.ibl
-save xdut.xcore.xrect.in1p xdut.xcore.xrect.in1n xdut.xcore.xrect.in2p xdut.xcore.xrect.in2n
-save xdut.xcore.xrect.vmid
-save xdut.xcore.xlim.u1 xdut.xcore.xlim.u2 xdut.xcore.xlim.u3 xdut.xcore.xlim.u4
-save xdut.xcore.xlim.tap xdut.xcore.xlim.d1 xdut.xcore.xlim.d2 xdut.xcore.xlim.tail
-save xdut.xcore.xlim.o1 xdut.xcore.xlim.md xdut.xcore.xlim.oc xdut.xcore.xlim.g
+save xdut.xcore.xrect_in1p xdut.xcore.xrect_in1n xdut.xcore.xrect_in2p xdut.xcore.xrect_in2n
+save xdut.xcore.xrect_vmid
+save xdut.xcore.xlim_u1 xdut.xcore.xlim_u2 xdut.xcore.xlim_u3 xdut.xcore.xlim_u4
+save xdut.xcore.xlim_tap xdut.xcore.xlim_d1 xdut.xcore.xlim_d2 xdut.xcore.xlim_tail
+save xdut.xcore.xlim_o1 xdut.xcore.xlim_md xdut.xcore.xlim_oc xdut.xcore.xlim_g
 run
 
 wrdata stress.txt v(rfp) v(rfn) v(vrect) v(vref) v(xdut.ibl)
-+ v(xdut.xcore.xrect.in1p) v(xdut.xcore.xrect.in1n) v(xdut.xcore.xrect.in2p) v(xdut.xcore.xrect.in2n)
-+ v(xdut.xcore.xrect.vmid)
-+ v(xdut.xcore.xlim.u1) v(xdut.xcore.xlim.u2) v(xdut.xcore.xlim.u3) v(xdut.xcore.xlim.u4)
-+ v(xdut.xcore.xlim.tap) v(xdut.xcore.xlim.d1) v(xdut.xcore.xlim.d2) v(xdut.xcore.xlim.tail)
-+ v(xdut.xcore.xlim.o1) v(xdut.xcore.xlim.md) v(xdut.xcore.xlim.oc) v(xdut.xcore.xlim.g)
++ v(xdut.xcore.xrect_in1p) v(xdut.xcore.xrect_in1n) v(xdut.xcore.xrect_in2p) v(xdut.xcore.xrect_in2n)
++ v(xdut.xcore.xrect_vmid)
++ v(xdut.xcore.xlim_u1) v(xdut.xcore.xlim_u2) v(xdut.xcore.xlim_u3) v(xdut.xcore.xlim_u4)
++ v(xdut.xcore.xlim_tap) v(xdut.xcore.xlim_d1) v(xdut.xcore.xlim_d2) v(xdut.xcore.xlim_tail)
++ v(xdut.xcore.xlim_o1) v(xdut.xcore.xlim_md) v(xdut.xcore.xlim_oc) v(xdut.xcore.xlim_g)
 .endc
 .end

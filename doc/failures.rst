@@ -262,3 +262,14 @@ schematic at the corner named.
    sample gave no figure, because ngspice wrote the last time point twice and
    the wave reader refused a time that did not rise. The reader now keeps one
    copy of a repeated time and still refuses a time that runs backwards.
+
+6.6 Inner nets of the extracted core below the top
+   On the extracted core, cold_start and stress stopped at the operating
+   point, and lim_leak with an unknown vector. signoff renames a probe such
+   as v(xcore.xlim.g) to the extracted xcore.xlim_g only where the drawn
+   cell is instantiated at the top of the deck. Below the schematic top the
+   path v(xdut.xcore.xlim.g) names no net, and a behavioural source on it
+   left a floating node. Benches below the top now spell the flat name
+   (xdut.xcore.xlim_g), which the layout labels, and lim_leak reads the
+   shunt from a bench copy driven by the labelled gate and the ibl current
+   from a 0 V source at the core's pin.

@@ -6,7 +6,9 @@
 Flattens cells/leprect.spice from the instance xdut down to the MOS devices
 of rect and lim, reads their nets from the stress bench's table and prints
 the largest |Vgs|, |Vgd| and |Vds| that any of them sees, with the device
-and the time, against the 1.95 V that the 1.8 V devices allow.
+and the time, against the 1.95 V that the 1.8 V devices allow. The core is
+simulated extracted, and its netlist is flat, so the nets below it are
+spelled xdut.xcore.xrect_in1p where the schematic has xdut.xcore.xrect.in1p.
 """
 
 import os
@@ -20,6 +22,7 @@ from leprect import waves
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 TOP, INSTANCE = "leprect", "xdut"
 BLOCKS = ("rect", "lim")
+DRAWN = ("core",)
 LIMIT = 1.95                       # V, between any two terminals of a 1.8 V device
 GROUND = ("0", "vss")
 
@@ -47,26 +50,25 @@ def subcircuits(folder):
     return found
 
 
-def devices(cells, top=TOP, instance=INSTANCE, blocks=BLOCKS):
+def devices(cells, top=TOP, instance=INSTANCE, blocks=BLOCKS, drawn=DRAWN):
     """[(device path, {terminal: vector name})] of the MOS devices inside the named blocks."""
     if top not in cells:
         raise KeyError(f"no subcircuit {top}")
     result = []
 
-    def walk(name, path, nets, inside):
-        ports, members = cells[name]
-        for member, nodes, model in members:
-            mapped = [nets.get(node, f"{path}.{node}") for node in nodes]
+    def walk(name, prefix, nets, inside, flat):
+        flat = flat or name in drawn
+        for member, nodes, model in cells[name][1]:
+            mapped = [nets.get(node, prefix + node) for node in nodes]
             if model in cells:
                 inner = dict(zip(cells[model][0], mapped))
-                walk(model, f"{path}.{member}", inner, inside or model in blocks)
+                walk(model, prefix + member + ("_" if flat else "."), inner, inside or model in blocks, flat)
             elif inside and "fet" in model:
                 if len(mapped) != 4:
-                    raise ValueError(f"{path}.{member} has {len(mapped)} terminals")
-                result.append((f"{path}.{member}", dict(zip("dgsb", mapped))))
+                    raise ValueError(f"{prefix}{member} has {len(mapped)} terminals")
+                result.append((prefix + member, dict(zip("dgsb", mapped))))
 
-    ports = cells[top][0]
-    walk(top, instance, {port: port for port in ports}, top in blocks)
+    walk(top, instance + ".", {port: port for port in cells[top][0]}, top in blocks, False)
     return result
 
 

@@ -36,6 +36,12 @@ def test_devices_are_flattened_onto_the_bench_nets(tmp_path):
                      "xdut.xblk.xm2": {"d": "b", "g": "a", "s": "vss", "b": "vss"}}
 
 
+def test_nets_below_a_drawn_cell_take_the_extracted_spelling(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST + ".subckt wrap a b vss\nxtop a b vss top\n.ends wrap\n")
+    found = dict(stress.devices(stress.subcircuits(tmp_path), top="wrap", blocks=("blk",), drawn=("top",)))
+    assert found["xdut.xtop.xblk_xm1"] == {"d": "a", "g": "b", "s": "xdut.xtop.n", "b": "vss"}
+
+
 def test_known_worst_voltages(tmp_path):
     found = stress.devices(cells(tmp_path), top="top", blocks=("blk",))
     result = stress.worst(table([0.0, 2.1, 1.0], [0.0, 0.3, 1.5], [0.0, 0.2, 0.1]), found)
@@ -81,6 +87,7 @@ def test_missing_table_fails(tmp_path):
 
 def test_project_core_has_every_transistor_of_rect_and_lim():
     found = dict(stress.devices(stress.subcircuits(stress.CELLS)))
-    assert "xdut.xcore.xrect.xn2p" in found and "xdut.xcore.xlim.xmsh" in found
-    assert found["xdut.xcore.xlim.xmsh"]["g"] == "xdut.xcore.xlim.g"
+    assert "xdut.xcore.xrect_xn2p" in found and "xdut.xcore.xlim_xmsh" in found
+    assert found["xdut.xcore.xlim_xmsh"]["g"] == "xdut.xcore.xlim_g"
+    assert found["xdut.xcore.xrect_xn1p"]["s"] == "vss"
     assert len(found) == 18
