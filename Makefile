@@ -13,7 +13,7 @@ RUNS    := build/runs
 CORNERS := tt slow fast
 JOBS    ?= 3
 
-.PHONY: all deps chain gds test pytest signoff tables match range stress crossings gate-resistance \
+.PHONY: all deps chain gds extract test pytest signoff tables match range stress brownout crossings gate-resistance \
         dr dr-ldo-dc dr-ldo-loop dr-cold-start dr-lim-leak dr-ldo-step dr-chain-t0 dr-timing clean
 
 # ---------------------------------------------------------------- main job
@@ -23,7 +23,7 @@ all: chain
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest
 
-chain: deps
+chain: deps extract
 	mkdir -p $(RUNS) plots
 	$(SIM) chain --corner tt --out $(OUT)/chain | tee $(RUNS)/chain_tt.log
 	$(PYTHON) -m leprect.plots chain $(OUT)/chain/spec/chain/tt plots/chain_startup.png
@@ -39,6 +39,12 @@ gds:
 	python3 layout/core.py build/gds/core.gds
 	$(PYTHON_EXE) layout/plot.py build/gds/core.gds plots/core_layout.png 700
 
+# Magic's netlist of the core, and the same with each transistor's fingers
+# as one device, which the whole-circuit rows simulate.
+extract: gds
+	signoff extract signoff/core.toml core
+	$(PYTHON) -m leprect.merge build/extracted/core.spice build/extracted/core_merged.spice
+
 # ---------------------------------------------------------------- tests
 
 test: pytest signoff
@@ -46,7 +52,7 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: extract
 	mkdir -p build
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -59,8 +65,7 @@ signoff: gds
 tables:
 	$(PYTHON) -m leprect.tables build/tables
 
-match: gds
-	signoff extract signoff/core.toml core
+match: extract
 	$(PYTHON) -m leprect.match build/extracted/core.spice
 
 # ---------------------------------------------------------------- recorded runs outside CI
@@ -74,6 +79,14 @@ range:
 	  $(SIM) cold_start --corner $$corner --at prf_dbm=6 --out $(OUT)/range_cold_$$corner > $(RUNS)/range_cold_$$corner.log & pids="$$pids $$!"; \
 	done; for pid in $$pids; do wait $$pid || exit 1; done
 	cat $(RUNS)/range_chain_*.log $(RUNS)/range_cold_*.log
+
+# The rail falling at 100 uA, at 0.5 V/us and at 1 mV/us, at each corner.
+brownout:
+	mkdir -p $(RUNS)
+	pids=""; for corner in $(CORNERS); do \
+	  $(SIM) brownout --corner $$corner --at slope=5e5,1e3 -j 2 --out $(OUT)/brownout_$$corner > $(RUNS)/brownout_$$corner.log & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || exit 1; done
+	cat $(RUNS)/brownout_*.log
 
 # Device voltages in rect and lim during the +6 dBm start of the clamp bench.
 stress:
@@ -94,7 +107,7 @@ gate-resistance: gds
 
 # Each block's shortest benches at the crossings of the ranges, judged by
 # their rows; a configuration of its own, so CI does not run it.
-crossings:
+crossings: extract
 	mkdir -p $(RUNS)
 	signoff run crossings/crossings.toml -j $(JOBS) --out $(OUT)/crossings | tee $(RUNS)/crossings.log
 

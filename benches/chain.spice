@@ -11,7 +11,7 @@
 .param vref=0.6
 .param ton=20n
 .param trise=10n
-.param tstop=1.8u
+.param tstop=1.1u
 
 * antenna, RF on at ton with a real rise
 venv env 0 pwl(0 0 {ton} 0 {ton+trise} 1)
@@ -36,7 +36,9 @@ cdomain por_n 0 50f
 .ic v(vrect)=1.38 v(vout)=1.2 v(por_n)=0
 + v(xdut.xpor.okn)=1.38 v(xdut.xpor.hold)=1.2
 
-.tran 20p {tstop} 0 20p
+* 25 ps steps, 17 a cycle at 2.4 GHz; the run ends 0.3 us after the latest
+* release seen over the corners and the slow mismatch samples
+.tran 25p {tstop} 0 25p
 
 .control
 set wr_singlescale

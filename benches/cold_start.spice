@@ -11,7 +11,7 @@
 .param vref=0.6
 .param ton=10n
 .param trise=10n
-.param tstop=5u
+.param tstop=4u
 .csparam tstop={tstop}
 
 * antenna, RF on at ton with a real rise
@@ -47,7 +47,7 @@ set wr_vecnames
 save vrect vout por_n xdut.xcore.xlim_g
 save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xshunt.msky130_fd_pr__nfet_01v8[id]
-tran 20p $&tstop 0 20p
+tran 25p $&tstop 0 25p
 
 let ibias = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
 let ishunt = @m.xshunt.msky130_fd_pr__nfet_01v8[id]
@@ -58,13 +58,13 @@ meas tran vrail_0u5_v find v(vrect) at=0.5u
 meas tran vrail_1u_v  find v(vrect) at=1u
 meas tran vrail_2u_v  find v(vrect) at=2u
 meas tran vrail_3u_v  find v(vrect) at=3u
-meas tran vrail_5u_v  find v(vrect) at=5u
+meas tran vrail_end_v find v(vrect) at=$&tstop
 meas tran gate_0u5_v  find gate at=0.5u
 meas tran gate_1u_v   find gate at=1u
 meas tran gate_2u_v   find gate at=2u
 meas tran gate_3u_v   find gate at=3u
-meas tran gate_5u_v   find gate at=5u
-meas tran vout_5u_v   find v(vout) at=5u
+meas tran gate_end_v  find gate at=$&tstop
+meas tran vout_end_v  find v(vout) at=$&tstop
 meas tran vrail_max_v max v(vrect)
 meas tran vout_max_v max v(vout)
 

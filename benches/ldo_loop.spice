@@ -41,6 +41,10 @@ xmpor ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=
 * always-on domain as a DC load
 iload vout 0 {iload}
 
+* The poly resistors can give a false operating point with the rail and
+* vout below ground, so the solver starts from the working levels.
+.nodeset v(vrect)={vdd} v(vout)=1.2
+
 .control
 save vrect vout vref_ldo xldo.fb xldo.oa xldo.pg vcal#branch
 

@@ -32,21 +32,21 @@ cpor por_n 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* every net of rect and lim, as the extracted core names them below the
-* schematic top; leprect.stress maps the devices onto them
+* every transistor terminal of rect and lim, as the extracted core names
+* them below the schematic top; leprect.stress maps the devices onto them.
+* The divider's inner nodes join only resistors, which LVS merges, so they
+* carry no name and are not saved.
 save rfp rfn vrect vref xdut.ibl
 save xdut.xcore.xrect_in1p xdut.xcore.xrect_in1n xdut.xcore.xrect_in2p xdut.xcore.xrect_in2n
 save xdut.xcore.xrect_vmid
-save xdut.xcore.xlim_u1 xdut.xcore.xlim_u2 xdut.xcore.xlim_u3 xdut.xcore.xlim_u4
-save xdut.xcore.xlim_tap xdut.xcore.xlim_d1 xdut.xcore.xlim_d2 xdut.xcore.xlim_tail
-save xdut.xcore.xlim_o1 xdut.xcore.xlim_md xdut.xcore.xlim_oc xdut.xcore.xlim_g
+save xdut.xcore.xlim_tap xdut.xcore.xlim_tail
+save xdut.xcore.xlim_o1 xdut.xcore.xlim_md xdut.xcore.xlim_g
 run
 
 wrdata stress.txt v(rfp) v(rfn) v(vrect) v(vref) v(xdut.ibl)
 + v(xdut.xcore.xrect_in1p) v(xdut.xcore.xrect_in1n) v(xdut.xcore.xrect_in2p) v(xdut.xcore.xrect_in2n)
 + v(xdut.xcore.xrect_vmid)
-+ v(xdut.xcore.xlim_u1) v(xdut.xcore.xlim_u2) v(xdut.xcore.xlim_u3) v(xdut.xcore.xlim_u4)
-+ v(xdut.xcore.xlim_tap) v(xdut.xcore.xlim_d1) v(xdut.xcore.xlim_d2) v(xdut.xcore.xlim_tail)
-+ v(xdut.xcore.xlim_o1) v(xdut.xcore.xlim_md) v(xdut.xcore.xlim_oc) v(xdut.xcore.xlim_g)
++ v(xdut.xcore.xlim_tap) v(xdut.xcore.xlim_tail)
++ v(xdut.xcore.xlim_o1) v(xdut.xcore.xlim_md) v(xdut.xcore.xlim_g)
 .endc
 .end

@@ -9,8 +9,10 @@
 * not the intrinsic gain.
 
 * Compensation. The 200 pF output pole is dominant. xrz and xcc cut the OTA
-* gain to about 2.5 above 360 kHz, so crossover at 100 uA stays between 0.15
-* and 1.4 MHz over the corners.
+* gain to about 2.5 above 360 kHz, so crossover at 100 uA stays between 0.9
+* and 1.5 MHz over the corners. xcc returns to the rail, not to vss, so oa
+* and the pass gate follow a rising or falling rail with no slew current
+* and vout stays in regulation while the RF is lost, down to the dropout.
 
 * Headroom. At ss, -20 C and a 1.45 V rail the stack is the OTA output
 * (0.21 V), the low-Vt follower (0.37 V) and the pass (0.87 V).
@@ -41,7 +43,7 @@ xmo  oa   mir  vrect vrect sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 
 xrd  oa   bal  vss sky130_fd_pr__res_xhigh_po w=0.35 l=82   $ 600 kohm, sets the OTA gain near 15
 xrz  oa   lag  vss sky130_fd_pr__res_xhigh_po w=0.35 l=20.5 $ 150 kohm, high-frequency gain near 2.5
-xcc  lag  vss  sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ 2.9 pF, lag zero near 360 kHz
+xcc  lag  vrect sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ 2.9 pF, lag zero near 360 kHz; to the rail, so oa rides a rail ramp
 
 * ---------------------------------------------------------------- follower and pass
 
@@ -51,7 +53,7 @@ xmp  vout pg   vrect vrect sky130_fd_pr__pfet_01v8 w=1080 l=0.18 nf=108 ad=156.6
 
 * ---------------------------------------------------------------- divider and output
 
-xr1  vout fb   vss sky130_fd_pr__res_xhigh_po w=0.35 l=163.7  $ 1.2 Mohm, upper
+xr1  vout fb   vss sky130_fd_pr__res_xhigh_po w=0.35 l=160.5  $ 1.18 Mohm, upper; 1.24 V at 10 uA, fast, and 1.19 V at 100 uA, slow
 xr2  fb   vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=163    $ 1.2 Mohm, lower
 xcf  vout fb   sky130_fd_pr__cap_mim_m3_1 w=5 l=5            $ feed-forward, cancels the tap pole
 xco  vout vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=110     $ 200 pF output capacitor

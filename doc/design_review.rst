@@ -109,10 +109,10 @@ its figures are in the README, section 4.
      - On a slowly falling rail at 100 uA, vout may leave regulation before the
        POR's falling threshold.
      - degrades function
-     - Planned for the corners work. The ldo_dc sweeps already give the lowest
-       regulating rail at 100 uA (1.27 V at slow), below the falling threshold.
-     - Planned: a recorded brown-out run at each corner (listed in
-       signoff/pending).
+     - The ldo_dc sweeps give the lowest regulating rail at 100 uA (1.27 V at
+       slow), below the POR's falling threshold, now 1.374 V (DR17).
+     - `make brownout`: the rail falling at 100 uA at 1 mV/us and 0.5 V/us at
+       every corner, printing the rail and vout when por_n falls.
    * - DR11
      - At 1.95 V, 85 C and no load, the pass leaks four times the divider
        current and vout rises past 1.248 V.
@@ -158,3 +158,78 @@ its figures are in the README, section 4.
      - The chain's measurement prints both only if por_n stays high and the
        load draws at least 90 uA from its release to the end of the run.
      - tests/test_chain.py; chain at every corner.
+
+.. list-table:: Findings of the review of the layout, start-up and model plan
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR12
+     - The regulator lets charge into its 200 pF output while its loop is not
+       in control: vout follows the rail before the bias runs (0 dBm cold
+       start) and while the rail ramps (chain). The OTA output, behind
+       150 kohm and 2.9 pF to vss, is the node that fails, not the pass gate.
+     - blocks rows
+     - Open. Attempt 1 (lag capacitor to the rail, a bias-free hold with a
+       precharge of the OTA output, a soft start) held vout under 1.248 V in
+       the cold start at typical and fast but broke the start row at slow, so
+       the cell keeps the first cut (doc/attempts/ldo_startup_1.md).
+     - Row vout_release (cold_start at every corner), row vout_mismatch,
+       chain at every corner printing vout_max_v; `make range` adds a +6 dBm
+       cold start. The rows stand in signoff/pending.
+   * - DR13
+     - Benches that read devices inside the core (@m...xmsh) or probe its
+       inner nets stop with an ngspice error on the extracted netlist, and a
+       layout fault would be a crash, not a catch.
+     - false fail
+     - lim_loop takes the shunt current from a 0 V source at the core's vrect
+       pin less the core's idle draw at a held 1.45 V. With RF on, that pin
+       also carries the rectifier's current, so cold_start and lim_leak read
+       the shunt from a bench copy driven by the labelled gate and the rail.
+       Every inner net a bench reaches is labelled on metal (xrect/vmid,
+       in1p, in1n, in2p, in2n, xlim/g, xlim/tap), and benches below the
+       schematic top spell the flat extracted name (doc/failures.rst, 6.6).
+     - lim_pm and vout_release run on the extracted core in the sign-off run;
+       the layout fault of signoff/core.toml is caught by LVS. A pce_core run
+       with one via3 of stage 2 removed reached the labelled .ic nets, with
+       PCE falling to 4 to 8 % and not settling.
+   * - DR14
+     - The rectifier's pw2dn and ps2dn well diodes have no device in Magic's
+       extraction, so LVS of the core fails.
+     - blocks LVS
+     - Both instances removed. The stage-2 p-well over deep n-well is tapped
+       to vmid and extracts as that net.
+     - LVS of signoff/core.toml.
+   * - DR15
+     - A model of the rectifier, regulator and POR without the limiter
+       settles 18 % above the transistors' rail.
+     - blocks a row
+     - Not built yet. The model is listed in signoff/pending.
+     - Row model_vrect, pending.
+   * - DR16
+     - 23 chain runs, three cold starts, the model, its fault and the drawn
+       core's checks add to about 18,000 CPU-s, past CI's 120 minutes on two
+       cores.
+     - CI time
+     - Benches keep only the time their figures need, and every bench's CPU
+       time is recorded.
+     - The timed clean-clone CI run in the README.
+   * - DR17
+     - When the RF is lost at 100 uA the rail falls at about 0.5 V/us, and the
+       first cut's POR (125 nA comparator behind 7.2 Mohm, a power-up
+       capacitor pulling toward release) let the rail reach 1.17 V with
+       por_n high while vout sank to 0.96 V.
+     - degrades function
+     - The POR's tap is a compensated divider, its rail comparator has a
+       2.6 uA first stage and a second stage, the power-up capacitors are
+       gone (a bias detector opens the pull-up instead), and the thresholds
+       are 1.43 and 1.374 V. por_n now falls within about 70 ns, at a rail
+       of 1.34 V. vout still leaves its window earlier, at a rail near
+       1.43 to 1.46 V, because the first cut's OTA output cannot follow a
+       falling rail (DR12).
+     - Row brownout (0.5 V/us at every corner), pending; the slow fall is
+       recorded by `make brownout`.

@@ -82,12 +82,64 @@ schematic at the corner named.
    tt and 100 uA moved to 2.5 MHz with 42.7 degrees of margin. The lag network
    is now 150 kohm and 2.9 pF (271 kHz, 103.7 degrees).
 
-2.10 Output overshoot while the rail ramps (open)
-   In the chain at 0 dBm, with no load before the release, vout follows the
-   rising rail to about 1.5 V, because the 1.25 uA pull-up can't hold the pass
-   gate up with a rail rising at 1.5 V/us. The release then comes with vout
-   high, and the load brings it back within about 0.7 us. No row reads this
-   peak, and it stays under the 1.8 V rating of the always-on domain.
+2.10 Output overshoot while the rail ramps
+   In the chain at 0 dBm, with no load before the release, vout followed the
+   rising rail to about 1.42 V, because the lag capacitor to vss held the OTA
+   output while the rail ramped, and the released load then pulled vout
+   below its window at slow (mismatch sample 2, 1.146 V). The lag capacitor
+   now returns to the rail, so the OTA output and the pass gate ride the
+   ramp. The chain's highest vout is 1.23 to 1.26 V at slow and typical and
+   still about 1.34 V at fast, where the preset starts the pass at its
+   1.2 V current with no load.
+
+2.11 Start-up hold released into a slow OTA
+   With a bias-free hold of the OTA output and the lag capacitor on the
+   rail, the 0 dBm cold start released with vout at 1.44 V at typical and
+   not at all at slow, because the OTA slewed its output about 1 V at 0.3 to
+   0.5 V/us once the hold opened. A precharge of the OTA output through the
+   follower and a soft start brought the release to 1.24 V at typical but
+   broke the start row at slow (doc/attempts/ldo_startup_1.md).
+
+2.12 Precharge too deep
+   A precharge of the OTA output through a 10 uA sink left it 0.2 V under its
+   working point, and the pass dumped the rail into vout (rail 0.82 V at the
+   release). The level is set through the follower as a diode instead.
+
+2.13 Device length out of the model's range
+   nfet_01v8 at L 20 um failed the operating point at ss, and pfet_01v8_lvt is
+   binned only up to L 8 um. Long devices stay within the bins or are split
+   in series.
+
+2.14 False operating points of the soft start
+   A node between a res_xhigh_po resistor and an off transistor ran to a
+   false root of the resistor model (fb at 766 V in DC sweeps), and an off
+   clamp device on fb to bound it broke ldo_step at slow. The soft start was
+   not taken into the cell.
+
+2.15 Slow OTA at ss, -20 C
+   The regular-Vt pair needs about 0.58 V of Vgs from the 0.6 V reference, so
+   the tail sits at 20 to 40 mV with its device in triode, and the OTA output
+   slews at about 0.2 V/us. A load of 100 uA released onto vout at 1.2 V dips
+   it to about 1.09 V for 0.85 us, and in the 0 dBm cold start at slow the
+   OTA output, riding the rail on the lag capacitor, is not pulled down to
+   its working point within 4 us, so vout stays near 0.13 V and the POR does
+   not release (row vout_release, open). An lvt pair is fast enough but
+   raises the slow dropout to 1.35 to 1.37 V, above the POR's falling
+   threshold.
+
+2.16 Shunt on during the regulator's first charge
+   In the 0 dBm cold start the rail reaches the clamp before the regulator
+   starts. Once it starts, charging 200 pF pulls the rail from the clamp
+   below 1.5 V faster than the limiter lets go, and the shunt carries about
+   400 uA below 1.5 V (340 to 420 uA over the corners). The start-up still
+   completes. The first cut's regulator let vout follow the rail, so the rail
+   rose with vout and the shunt stayed under 1 uA below 1.5 V.
+
+2.17 False operating point of ldo_loop on the extracted core
+   With the lag capacitor on the rail and the extracted core, ldo_loop at tt
+   found an operating point with the rail at -0.83 V and vout at -43 V, and
+   its measures failed. A .nodeset of the rail at vdd and vout at 1.2 V
+   starts the solver at the working levels.
 
 3. Power-on reset
 =================
@@ -107,6 +159,45 @@ schematic at the corner named.
    A 2 mV/us ramp cost about 8 mV of delay, and the hysteresis at fast fell to
    53.7 mV. The ramp is now 0.75 mV/us (about 2 mV of delay) and the falling
    threshold moved to 1.34 V.
+
+3.4 Brown-out on a fast-falling rail
+   On a 0.5 V/us fall at 100 uA the first-cut POR let the rail reach 1.20 V
+   with por_n high. Its tap lagged the static ratio by about 51 mV (114 mV of
+   rail) behind the pair's gate capacitance and 1.8 Mohm, the 5T output
+   slewed on 62 nA, and a power-up capacitor pulled okn toward the release.
+   The tap is now a compensated divider, the comparator has a 2.6 uA first
+   stage and a second stage, and the power-up capacitors are gone. por_n
+   falls within about 70 ns, at a rail of 1.34 V.
+
+3.5 Regular-Vt mirror starved the comparator
+   With a pfet_01v8 mirror (|Vgs| 0.95 to 1.19 V at 500 nA) the first stage
+   had no headroom, and por_n fell only at 1.30 V. The mirror is lvt, in
+   strong inversion.
+
+3.6 Release moved at fast
+   A second-stage PMOS at L 0.5 um tripped 12.7 mV above balance at ff,
+   85 C, and the hysteresis switch at L 0.15 um leaked across the hysteresis
+   resistor, so the release read 1.443 V and the hysteresis 49 mV. The second
+   stage is at L 2 um and trips at balance, and the switch is at L 1 um.
+
+3.7 Slow release edge
+   The series pull-up that the bias detector opens conducted in
+   subthreshold while its gate fell slowly, and por_n took about 300 ns to
+   rise. Two inverters square the detector's output, and the edge is 2 to
+   4 ns.
+
+3.8 Mismatch of the lvt devices
+   With lvt devices and the 0.35 um divider, the release spread with a sigma
+   of 9.1 mV at fast. A 60 um2 pair, the mirror in strong inversion and a
+   0.69 um divider bring it to 4.7 mV.
+
+3.9 Compensated tap out of ratio
+   After the pair grew, the capacitive divider stood at 0.36 against the
+   resistive 0.44, and por_n fell at 1.26 V. The bottom capacitor is 20 fF.
+
+3.10 A 1 uA second-stage sink
+   With 1 uA in the second stage's sink the stage could not hold okn high in
+   reset, and the POR released at a 1.30 V rail. The sink is 250 nA.
 
 4. Limiter and bias
 ===================

@@ -69,28 +69,38 @@ The project needs these tools, which `.ci/run` checks for or installs:
 |------|-----|
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice | every bench |
-| sky130A under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) |
-| Python 3 with numpy, matplotlib and pytest | measurements, budget, tables, tests, plots (scipy and gdstk join when the model fit and the layout script use them) |
+| sky130A under `$PDK_ROOT` | device models, Magic's device generators and the DRC and LVS set-ups |
+| Magic, netgen and KLayout | device cells of the layout; DRC, LVS and extraction through `signoff` |
+| Python 3 with numpy, matplotlib, pytest and gdstk | measurements, budget, tables, tests, plots, the layout script |
+| `$PYTHON_EXE` (Python with the klayout module) | the PNG of the layout |
 
-Two commands do the whole set-up. `make` runs the main job, the whole-chain bench at typical,
-and writes `plots/chain_startup.png`. `make test` runs pytest and `signoff run` on every
-configuration in `signoff/`. Open items stand in `signoff/pending`, which CI prints. While
-designing, one bench at one corner runs as
+Two commands do the whole set-up. `make` draws and extracts the core, runs the main job, the
+whole-chain bench at typical, and writes `plots/chain_startup.png`. `make test` runs pytest and
+`signoff run` on every configuration in `signoff/` (the front end, `leprect.toml`, and the drawn
+core, `core.toml`), after drawing and extracting the core. Open items stand in `signoff/pending`,
+which CI prints. While designing, one bench at one corner runs as
 `signoff sim signoff/leprect.toml BENCH --corner tt --samples 0`.
 
-Other targets are `make tables` (gm/ID and delay tables into `build/tables`), `make match`
-(retunes `benches/match.spice`), and the design-review runs `make dr` (section 4).
+`make gds` draws the core into `build/gds/core.gds` and `plots/core_layout.png`, and `make extract`
+writes Magic's netlist of it and the same netlist with each transistor's fingers merged into one
+device (`leprect/merge.py`), which every row of `leprect.toml` simulates. Other targets are
+`make tables` (gm/ID and delay tables into `build/tables`), `make match` (retunes
+`benches/match.spice` on the extracted core), the recorded runs of section 5 (`make range`,
+`make crossings`, `make stress`, `make brownout`, `make gate-resistance`) and the design-review
+runs `make dr` (section 4).
 
 ## 3 Layout of the repository
 
 | Path | Contents |
 |------|----------|
 | `cells/` | one hand-written subcircuit a block: rect, lim, core, bias, ldo, por, and the top leprect |
+| `layout/` | the Magic device script and the gdstk script that draw the core, and its plot |
 | `benches/` | ngspice testbenches, the antenna source, the L-match and the Norton rail |
-| `leprect/` | PCE and chain measurements, power budget, sizing tables, match tuner, plots |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `leprect/` | PCE, chain and stress measurements, gate-resistance run, netlist merge, budget, tables, match tuner, plots |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `crossings/` | the configuration of the crossing runs, which CI does not run |
 | `doc/` | design review, design failures and the records of attempts |
-| `tests/` | pytest cases of the measurements and the budget |
+| `tests/` | pytest cases of the measurements and the budget, and the planted faults (`tests/faults`) |
 
 ## 4 Design-review runs
 
