@@ -174,13 +174,18 @@ its figures are in the README, section 4.
        start) and while the rail ramps (chain). The OTA output, behind
        150 kohm and 2.9 pF to vss, is the node that fails, not the pass gate.
      - blocks rows
-     - Open. Attempt 1 (lag capacitor to the rail, a bias-free hold with a
-       precharge of the OTA output, a soft start) held vout under 1.248 V in
-       the cold start at typical and fast but broke the start row at slow, so
-       the cell keeps the first cut (doc/attempts/ldo_startup_1.md).
-     - Row vout_release (cold_start at every corner), row vout_mismatch,
-       chain at every corner printing vout_max_v; `make range` adds a +6 dBm
-       cold start. The rows stand in signoff/pending.
+     - Partly fixed. The lag capacitor returns to the rail, so the OTA
+       output and the pass gate ride a rising or falling rail, and the
+       divider is trimmed to 1.18 Mohm. The bias-free hold, precharge and
+       soft start of attempt 1 held the cold start under 1.248 V at typical
+       and fast but broke the start row at slow and were not taken
+       (doc/attempts/ldo_startup_1.md). Open: vout at the cold-start release
+       (1.42 to 1.43 V, none within 4 us at slow) and the chain's highest
+       vout at typical and fast.
+     - Rows vout_release (cold_start at every corner), vout_peak and
+       vout_mismatch (chain), brownout; `make range` adds the chain at
+       +3 and +6 dBm and a +6 dBm cold start. vout_release and vout_peak
+       stand in signoff/pending.
    * - DR13
      - Benches that read devices inside the core (@m...xmsh) or probe its
        inner nets stop with an ngspice error on the extracted netlist, and a
@@ -215,9 +220,11 @@ its figures are in the README, section 4.
        core's checks add to about 18,000 CPU-s, past CI's 120 minutes on two
        cores.
      - CI time
-     - Benches keep only the time their figures need, and every bench's CPU
-       time is recorded.
-     - The timed clean-clone CI run in the README.
+     - The whole-circuit rows simulate the extracted core with each
+       transistor's fingers merged into one device (93 transistors to 19), the
+       chain runs 1.1 us and the cold start 4 us, both at 25 ps steps, and
+       every bench's CPU time is recorded.
+     - The timed clean-clone CI run in the README, section 6.
    * - DR17
      - When the RF is lost at 100 uA the rail falls at about 0.5 V/us, and the
        first cut's POR (125 nA comparator behind 7.2 Mohm, a power-up
@@ -227,9 +234,9 @@ its figures are in the README, section 4.
      - The POR's tap is a compensated divider, its rail comparator has a
        2.6 uA first stage and a second stage, the power-up capacitors are
        gone (a bias detector opens the pull-up instead), and the thresholds
-       are 1.43 and 1.374 V. por_n now falls within about 70 ns, at a rail
-       of 1.34 V. vout still leaves its window earlier, at a rail near
-       1.43 to 1.46 V, because the first cut's OTA output cannot follow a
-       falling rail (DR12).
-     - Row brownout (0.5 V/us at every corner), pending; the slow fall is
-       recorded by `make brownout`.
+       are 1.43 and 1.374 V. por_n falls about 70 ns after the rail passes
+       the threshold, at 1.34 V, and the regulator's OTA output follows the
+       falling rail on its lag capacitor (DR12), so vout stays in its window
+       until then.
+     - Row brownout (0.5 V/us at 100 uA at every corner, lowest vout until
+       por_n falls); `make brownout` records the 0.5 V/us and 1 mV/us falls.
