@@ -364,3 +364,15 @@ schematic at the corner named.
    (xdut.xcore.xlim_g), which the layout labels, and lim_leak reads the
    shunt from a bench copy driven by the labelled gate and the ibl current
    from a 0 V source at the core's pin.
+
+6.7 Whole-circuit runs on the extracted core too slow for CI
+   Magic extracts every finger and dummy as a transistor of its own (93
+   against 19), and the first whole sign-off run on the extracted core took
+   14,566 CPU-s, with a chain run near 440 s and a cold start near 900 s
+   while the machine also ran other benches. The rows now simulate the
+   extracted core with each transistor's fingers merged into one device with
+   nf fingers and the shorted dummies left out (`make extract`), which moves
+   pce at typical by 0.04 point. The chain runs 1.1 us instead of 1.8 us,
+   0.3 us past the latest release over the corners and slow samples, and the
+   chain and the cold start step at 25 ps (17 points a cycle) instead of
+   20 ps; the cold start runs 4 us instead of 5 us.
