@@ -46,7 +46,7 @@ def plot(bench, folder, png):
         axis.grid(True, linewidth=0.3)
         axis.tick_params(labelsize=8)
     axes[-1].set_xlabel("time (us)", fontsize=8)
-    axes[0].set_title(f"{bench}, {path.parent.name}, schematic", fontsize=9)
+    axes[0].set_title(f"{bench}, {path.parent.name}, extracted core", fontsize=9)
     figure.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png)

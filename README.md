@@ -28,38 +28,56 @@ beta-multiplier bias feeds every amplifier, and the 0.6 V reference arrives thro
 ## 1 Results
 
 The table gives every row as the last whole sign-off run measured it: `bash .ci/run` on a clean
-clone, which ran `signoff run signoff/leprect.toml` (run B below). Every figure comes from the
-schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet, and
-the model does not exist yet. Corners are tt (27 C), slow (ss, -20 C, high R and C) and fast
-(ff, 85 C, low R and C). Only SIGNOFF PASS is signed off. Run B ends SIGNOFF OPEN: the rows
-marked missed stand in `signoff/pending` with their reasons. The last row is the project's own,
-from the second review of the plan.
+clone with an empty HOME (run D), which drew and extracted the core and ran `signoff run` on
+`signoff/core.toml` and `signoff/leprect.toml`. In every row of `leprect.toml` the core (rect and
+lim) is the extracted layout, as Magic extracts it with capacitance only and with each
+transistor's fingers merged into one device (`make extract`); bias, ldo and por are schematics,
+with junction areas and estimated wire loads. signoff's own table labels these rows "met on the
+schematic". No figure comes from a model, which does not exist yet. Corners are tt (27 C), slow
+(ss, -20 C, high R and C) and fast (ff, 85 C, low R and C). Only SIGNOFF PASS is signed off:
+`core.toml` ends SIGNOFF PASS, and `leprect.toml` ends SIGNOFF OPEN, with the rows marked missed
+standing in `signoff/pending` with their reasons. The last five rows are the project's own.
 
 | Row | Limit | tt | slow | fast | Status |
 |-----|-------|----|------|------|--------|
-| start_tt, release and regulation after RF on (us) | <= 1.5 | 0.905 | | | met |
-| start (us) | <= 1.5 | 0.905 | 1.133 | 0.849 | met |
-| pce at 0 dBm into 1.45 V (%) | >= 18 | 48.80 | 45.35 | 49.87 | met on the schematic |
-| vrail_max at +6 dBm, no load, both events (V) | <= 1.95 | 1.874 | 1.881 | 1.859 | met |
-| lim_pm, 10 uA to 2 mA (deg) | >= 50 | 57.5 to 98.2 | 61.7 to 101.4 | 58.1 to 94.6 | met |
-| vout at 100 uA, 0 dBm (V) | 1.152 to 1.248 | 1.202 | 1.183 | 1.217 | met |
-| vout_mismatch, 20 samples (V) | 1.152 to 1.248 | | 1.146 to 1.222 | | **missed** in 1 sample, pending |
-| undershoot, 10 to 100 uA step (mV) | <= 200 | 118.3 | 143.1 | 103.2 | met |
-| ldo_pm at 0 / 100 uA (deg) | >= 50 | 57.7 / 103.1 | 71.5 / 93.6 | 100.2 / 60.2 | met |
-| por_release (V) | 1.35 to 1.45 | 1.406 | 1.405 | 1.407 | met |
-| por_hyst (mV) | >= 50 | 71.5 | 74.9 | 66.4 | met |
-| por_release_mismatch, 20 samples a corner (V) | 1.35 to 1.45 | | 1.395 to 1.422 over 60 | | met |
-| por_hyst_mismatch, 20 samples a corner (mV) | >= 50 | | 64.9 to 78.0 over 60 | | met |
+| start_tt, release and regulation after RF on (us) | <= 1.5 | 0.172 | | | met |
+| start (us) | <= 1.5 | 0.172 | 0.546 | 0.318 | met |
+| pce at 0 dBm into 1.45 V (%) | >= 18 | 48.58 | 45.32 | 49.91 | met |
+| vrail_max at +6 dBm, no load, both events (V) | <= 1.95 | 1.934 | 1.941 | 1.923 | met |
+| lim_pm, 10 uA to 2 mA (deg) | >= 50 | 59.7 to 96.6 | 64.8 to 99.9 | 61.7 to 93.3 | met |
+| vout at 100 uA, 0 dBm (V) | 1.152 to 1.248 | 1.196 | 1.187 | 1.212 | met |
+| vout_mismatch, 20 samples (V) | 1.152 to 1.248 | | 1.171 to 1.201 | | met |
+| undershoot, 10 to 100 uA step (mV) | <= 200 | 108.7 | 130.4 | 101.1 | met |
+| ldo_pm at 0 / 100 uA (deg) | >= 50 | 57.5 / 63.1 | 71.3 / 67.2 | 100.3 / 56.5 | met |
+| por_release (V) | 1.35 to 1.45 | 1.429 | 1.428 | 1.433 | met |
+| por_hyst (mV) | >= 50 | 55.1 | 55.6 | 54.0 | met |
+| por_release_mismatch, 20 samples a corner (V) | 1.35 to 1.45 | 1.421 to 1.438 | 1.420 to 1.437 | 1.426 to 1.441 | met |
+| por_hyst_mismatch, 20 samples a corner (mV) | >= 50 | 54.8 to 56.0 | 55.3 to 56.5 | 53.7 to 54.9 | met |
 | bias_start, reference after a 1 us ramp (uA) | >= 0.1 | 0.250 | 0.195 | 0.365 | met |
-| iq at 1.45 V (uA) | <= 12 | 6.35 | | | met |
+| iq at 1.45 V (uA) | <= 12 | 8.90 | | | met |
 | model_vrect (%) | <= 5 | | | | not built, pending |
-| pce_stretch (%) | >= 28 | 48.80 | | | met (stretch) |
-| vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.206 | | | met (stretch) |
-| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.614 | 1.611 | 1.550 | **missed**, pending |
+| pce_stretch (%) | >= 28 | 48.58 | | | met (stretch) |
+| vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.197 | | | met (stretch) |
+| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.427 | no release in 4 us | 1.421 | **missed**, pending |
+| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.258 | 1.234 | 1.336 | **missed** at tt and fast, pending |
+| vout_10ua, vout at 10 uA before the load step (V) | 1.152 to 1.248 | 1.220 | 1.215 | 1.240 | met |
+| brownout, lowest vout on a 0.5 V/us fall until por_n falls (V) | >= 1.152 | 1.183 | 1.167 | 1.198 | met |
 
-Run B took 1113 s of wall time and 6360 s of CPU on the 8 cores of the machine, with pytest and
-the package installs included. The chain's start-up at tt from run B is plotted in
-`plots/chain_startup.png`.
+The drawn core's own configuration gives the figures below, on Magic's extracted netlist of the
+core alone, in run D.
+
+| Check or row | Limit | tt | slow | fast | Status |
+|--------------|-------|----|------|------|--------|
+| DRC, Magic and KLayout | no error | | | | passed |
+| LVS, netgen | match | | | | passed |
+| pce_core, match and core alone at 0 dBm into 1.45 V (%) | >= 18 | 48.76 | 45.38 | 50.18 | met |
+| area (um2), wiring capacitance (fF) | | 86,185, 6,063 | | | recorded |
+| layout fault (limiter pair's drains swapped) | caught | | | | caught by LVS |
+
+The circuit fault of `leprect.toml` (the POR's hysteresis resistor at a tenth of its value) is
+caught by row por_hyst. The chain's start-up and the 0 dBm cold start at tt from run D are
+plotted in `plots/chain_startup.png` and `plots/cold_start_tt.png`, and the layout in
+`plots/core_layout.png`.
 
 ## 2 Set-up and use
 
@@ -104,9 +122,37 @@ runs `make dr` (section 4).
 
 ## 4 Design-review runs
 
-The design review's findings, their fixes and their coverage are in `doc/design_review.rst`. The
-runs that cover them gave the figures below, each from the schematic. A command in the last
-column repeats the run; "run B" is the whole sign-off run of section 1.
+The design review's findings, their fixes and their coverage are in `doc/design_review.rst`.
+
+### 4.1 Runs on the present design
+
+The runs below cover the findings of the review of the layout, start-up and model plan (DR12 to
+DR17) and repeat two of the first review's runs on the extracted core. "Run D" is the clean-clone
+CI run of section 1.
+
+| Finding | Figure | tt | slow | fast | Run |
+|---------|--------|----|------|------|-----|
+| DR12 | vout at the POR release, 0 dBm cold start from 0 V (V) | 1.427 | no release in 4 us | 1.421 | run D, cold_start (row vout_release) |
+| DR12 | highest vout in the 0 dBm chain (V) | 1.258 | 1.234 | 1.336 | run D, chain (row vout_peak) |
+| DR12 | highest vout in the chain at +3 / +6 dBm (V) | 1.265 / 1.273 | 1.241 / 1.243 | 1.342 / 1.363 | `make range` |
+| DR12 | ldo_pm at 0 / 100 uA with the lag capacitor on the rail (deg) | 57.5 / 63.1 | 71.3 / 67.2 | 100.3 / 56.5 | run D, ldo_loop |
+| DR4 A, DR12 | highest shunt current below a 1.5 V rail, 0 dBm cold start (uA) | 416 | 401 | 338 | run D, cold_start (doc/failures.rst 2.16) |
+| DR4 | highest rail in the 0 dBm cold start (V) | 1.662 | 1.660 | 1.688 | run D, cold_start |
+| DR4 | rail at which the bias reference passes 0.1 uA, cold start (V) | 1.549 | 1.604 | 1.440 | run D, cold_start |
+| DR4 C | shunt current / shunt gate at a 1.45 V rail (uA / mV) | | | 0.00015 / 0.32 | `make dr-lim-leak` on the extracted core |
+| DR13 | lim_pm at 10 uA, shunt current from the core's vrect pin (deg) | 59.7 | 64.8 | 61.7 | run D, lim_loop |
+| DR13 | idle draw of the core at 1.45 V, subtracted in lim_loop (uA) | | 0.44 | | `signoff sim` lim_loop at slow, Magic's extracted core before the merge |
+| DR14 | LVS of the core with no well diodes | match | | | run D, `signoff/core.toml` |
+| DR16 | CPU time of run D (s) | 8,850 | | | run D (section 6) |
+| DR17 | rail when por_n falls at 0.5 V/us, 100 uA (V) | 1.339 | 1.339 | 1.345 | `make brownout` |
+| DR17 | lowest vout until por_n falls, 0.5 V/us (V) | 1.183 | 1.167 | 1.198 | run D, brownout (row brownout) |
+
+### 4.2 Runs of the first cut
+
+The figures below were taken on the first cut, every one from the schematic, in run B (the
+clean-clone CI run of that cut) and the make targets named. The regulator, the POR and the core
+have changed since, and these runs were not repeated on the present design except where
+section 4.1 gives a new figure.
 
 | Finding | Figure | tt | slow | fast | Run |
 |---------|--------|----|------|------|-----|
@@ -141,4 +187,103 @@ The figures for DR1, DR2 and DR11 come from the ldo_dc bench with the rail swept
 fast and no load the low-Vt follower still leaks against its 1.25 uA pull-up, the pass gate
 stays 0.163 V under the rail, and vout rises to 1.31 V. No row reads vout at no load.
 
-The 0 dBm cold start at tt is plotted in `plots/cold_start_tt.png`.
+## 5 Recorded runs
+
+These runs are make targets outside CI. Each was run once on the present design, with the core
+extracted (`build/extracted/core_merged.spice`) and the other blocks as schematics, unless the
+text says otherwise.
+
+### 5.1 Input range
+
+`make range` runs the chain at 0, +3 and +6 dBm and a cold start from 0 V at +6 dBm, at each
+corner. Every chain run must release and regulate.
+
+RANGE_TABLE
+
+### 5.2 Crossings
+
+`make crossings` runs `crossings/crossings.toml`, each block's shortest benches at the crossings
+that the ranges allow: ss at -20 C with low R and C, ff at 85 C on a 1.45 V rail with high R and
+C, and tt at -20 C and 85 C. It ends SIGNOFF PASS, with every row met at every crossing.
+
+| Row | Limit | ss, -20 C, low RC | ff, 85 C, 1.45 V, high RC | tt, -20 C | tt, 85 C |
+|-----|-------|------|------|------|------|
+| pce (%) | >= 18 | 45.11 | 50.13 | 47.04 | 48.93 |
+| lim_pm, 10 uA / 2 mA (deg) | >= 50 | 57.6 / 94.6 | 66.0 / 98.7 | 62.2 / 97.7 | 60.4 / 95.8 |
+| bias_start (uA) | >= 0.1 | 0.265 | 0.246 | 0.219 | 0.289 |
+| undershoot (mV) | <= 200 | 141.4 | 102.8 | 120.0 | 104.1 |
+| vout_10ua (V) | 1.152 to 1.248 | 1.2232 | 1.2318 | 1.2161 | 1.2266 |
+| ldo_pm at 0 / 100 uA (deg) | >= 50 | 79.8 / 65.7 | 95.8 / 72.5 | 65.2 / 62.8 | 60.5 / 65.6 |
+| por_release (V) | 1.35 to 1.45 | 1.4282 | 1.4333 | 1.4284 | 1.4306 |
+| por_hyst (mV) | >= 50 | 54.9 | 55.0 | 55.4 | 54.5 |
+
+The ldo_loop deck of this run came before the .nodeset of doc/failures.rst 2.17, which its
+operating points did not need at these crossings.
+
+### 5.3 Device voltages
+
+`make stress` runs the +6 dBm start from a discharged rail of the clamp bench (its event 1,
+0.6 us) with every transistor terminal of rect and lim saved, and `leprect/stress.py` prints the
+largest |Vgs|, |Vgd| and |Vds| that any of the 18 transistors sees. Every one stays within the
+1.95 V of the 1.8 V devices. The run was made on the extracted core with the first cut's
+regulator, which carries no load in this bench. The RF return of the clamp bench's event 2 lifts
+the rail, and with it the shunt's Vds, to vrail_max (section 1).
+
+| Corner | largest Vgs (V) | largest Vgd (V) | largest Vds (V) |
+|--------|-----------------|-----------------|-----------------|
+| tt | 1.300 (stage 2 nfet) | 1.694 (stage 1 nfet) | 1.715 (shunt) |
+| slow | 1.286 (stage 2 nfet) | 1.689 (stage 1 nfet) | 1.531 (shunt) |
+| fast | 1.260 (stage 2 pfet) | 1.671 (stage 1 nfet) | 1.688 (shunt) |
+
+### 5.4 Brown-out
+
+`make brownout` holds the rail near 1.6 V until the load is released, then lets it fall at
+100 uA at 0.5 V/us (the rail with the RF lost) and at 1 mV/us. The 0.5 V/us fall is also the
+row brownout of section 1. por_n falls about 70 ns after the rail passes the falling threshold.
+The lowest vout while por_n is high (0.94 to 1.06 V) comes at the release, when the 100 uA load
+steps onto vout at 1.2 V and the OTA is slow to follow (doc/failures.rst 2.15), not during the
+fall.
+
+| Figure | tt | slow | fast |
+|--------|----|------|------|
+| 0.5 V/us: rail when por_n falls (V) | 1.339 | 1.339 | 1.345 |
+| 0.5 V/us: vout when por_n falls (V) | 1.185 | 1.168 | 1.199 |
+| 0.5 V/us: lowest vout during the fall (V) | 1.183 | 1.167 | 1.198 |
+| 1 mV/us: rail when por_n falls (V) | 1.374 | 1.373 | 1.379 |
+| 1 mV/us: vout when por_n falls (V) | 1.201 | 1.192 | 1.212 |
+| 1 mV/us: lowest vout during the fall (V) | 1.195 | 1.185 | 1.209 |
+| lowest / highest vout while por_n is high (V) | 1.014 / 1.239 | 0.943 / 1.239 | 1.062 / 1.262 |
+
+### 5.5 Gate resistance
+
+Extraction gives capacitance only. `make gate-resistance` runs pce_core at typical on Magic's
+extracted core as it is and with the estimated gate resistance of each rectifier transistor added
+(78 ohm a nfet and 59 ohm a pfet: a third of the poly finger at 48.2 ohm per square and one poly
+contact, over the fingers). PCE is 48.76 % without and 48.42 % with the resistors, so the
+estimate costs 0.34 point.
+
+## 6 CI time
+
+Run D (`bash .ci/run` on a clean clone with an empty HOME, on this machine's 8 cores) took
+1,723 s of wall time and 8,850 s of CPU (8,799 s user and 51 s system), pytest, the layout, the
+extraction and both configurations included. The +6 dBm cold starts of `make range` ran beside its
+last 12 minutes, which lengthens the CPU time of the cold starts it ran then. The CPU time of each
+bench in run D, taken as the sum of its runs' wall times (one ngspice thread a run), is given
+below.
+
+| Bench | Runs | CPU (s) | Each (s) |
+|-------|------|---------|----------|
+| chain | 24 | 4,656 | 194 |
+| cold_start | 3 | 2,465 | 822 |
+| clamp | 3 | 707 | 236 |
+| por | 63 | 606 | 10 |
+| pce_core (core.toml) | 3 | 216 | 72 |
+| pce | 3 | 140 | 47 |
+| brownout | 3 | 53 | 18 |
+| ldo_step | 3 | 27 | 9 |
+| lim_loop | 12 | 15 | 1 |
+| ldo_loop | 6 | 6 | 1 |
+| iq, bias_start | 4 | 8 | 2 |
+
+DRC took 66 s, LVS 11 s, extraction 10 s and the two planted faults 30 s. On two cores the same
+work would take about 75 minutes of the 120 that CI allows.
