@@ -180,8 +180,9 @@ its figures are in the README, section 4.
        soft start of attempt 1 held the cold start under 1.248 V at typical
        and fast but broke the start row at slow and were not taken
        (doc/attempts/ldo_startup_1.md). Open: vout at the cold-start release
-       (1.42 to 1.43 V, none within 4 us at slow) and the chain's highest
-       vout at typical and fast.
+       (1.42 to 1.43 V, none within 4 us at slow), the chain's highest
+       vout at typical and fast, and the +6 dBm cold start, which releases
+       with vout at 0.74 to 0.94 V on its way to a 1.5 V overshoot.
      - Rows vout_release (cold_start at every corner), vout_peak and
        vout_mismatch (chain), brownout; `make range` adds the chain at
        +3 and +6 dBm and a +6 dBm cold start. vout_release and vout_peak

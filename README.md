@@ -198,7 +198,25 @@ text says otherwise.
 `make range` runs the chain at 0, +3 and +6 dBm and a cold start from 0 V at +6 dBm, at each
 corner. Every chain run must release and regulate.
 
-RANGE_TABLE
+| Run | Figure | tt | slow | fast |
+|-----|--------|----|------|------|
+| chain, 0 dBm | t_ready_us / vout_v (V) | 0.172 / 1.196 | 0.546 / 1.187 | 0.318 / 1.212 |
+| chain, 0 dBm | highest vout / rail (V) | 1.258 / 1.776 | 1.234 / 1.778 | 1.336 / 1.776 |
+| chain, +3 dBm | t_ready_us / vout_v (V) | 0.165 / 1.197 | 0.521 / 1.185 | 0.304 / 1.212 |
+| chain, +3 dBm | highest vout / rail (V) | 1.265 / 1.814 | 1.241 / 1.820 | 1.342 / 1.816 |
+| chain, +6 dBm | t_ready_us / vout_v (V) | 0.158 / 1.197 | 0.499 / 1.185 | 0.309 / 1.211 |
+| chain, +6 dBm | highest vout / rail (V) | 1.273 / 1.864 | 1.243 / 1.872 | 1.363 / 1.854 |
+| cold start, +6 dBm, 4 us | vout at the release (V) | 0.935 | no release | 0.745 |
+| cold start, +6 dBm, 4 us | highest vout / rail (V) | 1.485 / 1.657 | 0.012 / 1.628 | 1.513 / 1.661 |
+| cold start, +6 dBm, 4 us | highest shunt current below a 1.5 V rail (uA) | 2,434 | 2,382 | 2,056 |
+
+Every chain releases and regulates. The +6 dBm cold start misses. At tt and fast the regulator
+turns the pass on late and vout rises at about 3 V/us, faster than the POR's 125 nA output
+comparator follows, so por_n rises with vout at 0.94 V (tt) and 0.74 V (fast), before vout is in
+its window. vout then overshoots to 1.49 to 1.51 V and, at tt, dips to 1.09 V at 3.5 us with the
+load running. At slow the regulator has not started by 4 us. The miss stands in
+`signoff/pending` (cold_start_6dbm). The chains were run with `--samples 0` and the cold starts
+alongside the end of run D.
 
 ### 5.2 Crossings
 
