@@ -38,7 +38,7 @@ its figures are in the README, section 4.
      - `make dr-ldo-dc`: ldo_dc at tt, slow and fast, 1.95 to 1.2 V at 0 and
        100 uA, printing OTA output, replica foot, pass gate and vout.
    * - DR2
-     - The pass |Vgs| spreads 0.2 V over corners and a low-gain OTA passes it
+     - The pass \|Vgs\| spreads 0.2 V over corners and a low-gain OTA passes it
        to vout. The 5T balance point sits 0.7 V above what the follower needs.
      - blocks rows
      - OTA gain near 15 set by a resistor to a replica of pass and follower at

@@ -36,7 +36,7 @@ schematic at the corner named.
 ============
 
 2.1 Headroom at the slow corner
-   pfet_01v8 needs 0.91 to 0.93 V of |Vgs| for 100 uA at 0.25 V of Vds at ss,
+   pfet_01v8 needs 0.91 to 0.93 V of \|Vgs\| for 100 uA at 0.25 V of Vds at ss,
    -20 C, and a pfet_01v8 follower needs 0.6 to 0.7 V more. The stack is about
    1.6 V against a 1.45 V rail, so the first cut drops out at the slow corner
    (ldo_dc at slow: vout 0.52 V at 100 uA; regulation needs a 1.618 V rail).
@@ -70,7 +70,7 @@ schematic at the corner named.
 2.7 Low-Vt follower leakage at the fast corner
    A pfet_01v8_lvt follower at L 0.35 um sank 3.6 uA at ff, 85 C with its gate
    0.18 V above its source, and vout rose to 1.79 V at no load on a 1.95 V
-   rail. The follower is now W 350 um, L 0.5 um (|Vgs| 0.414 V at ss, -20 C).
+   rail. The follower is now W 350 um, L 0.5 um (\|Vgs\| 0.414 V at ss, -20 C).
 
 2.8 Sense diode in dropout
    The sense diode on the pass gate conducted about 70 uA through the follower
@@ -170,7 +170,7 @@ schematic at the corner named.
    falls within about 70 ns, at a rail of 1.34 V.
 
 3.5 Regular-Vt mirror starved the comparator
-   With a pfet_01v8 mirror (|Vgs| 0.95 to 1.19 V at 500 nA) the first stage
+   With a pfet_01v8 mirror (\|Vgs\| 0.95 to 1.19 V at 500 nA) the first stage
    had no headroom, and por_n fell only at 1.30 V. The mirror is lvt, in
    strong inversion.
 
