@@ -287,7 +287,9 @@ Run D (`bash .ci/run` on a clean clone with an empty HOME, on this machine's 8 c
 extraction and both configurations included. The +6 dBm cold starts of `make range` ran beside its
 last 12 minutes, which lengthens the CPU time of the cold starts it ran then. The CPU time of each
 bench in run D, taken as the sum of its runs' wall times (one ngspice thread a run), is given
-below.
+below. A second clean-clone run on the final commit (run E, with nothing else running) took
+1,732 s of wall time and 9,404 s of CPU with the same verdicts and figures, so the CPU time
+varies by several per cent from run to run on this machine and the margin to 10,000 s is thin.
 
 | Bench | Runs | CPU (s) | Each (s) |
 |-------|------|---------|----------|
