@@ -72,7 +72,7 @@ match: extract
 
 # The chain at three input powers and a +6 dBm cold start, at each corner.
 # One corner a call, as in dr-cold-start.
-range:
+range: extract
 	mkdir -p $(RUNS)
 	pids=""; for corner in $(CORNERS); do \
 	  $(SIM) chain --corner $$corner --at prf_dbm=0,3,6 -j 3 --out $(OUT)/range_chain_$$corner > $(RUNS)/range_chain_$$corner.log & pids="$$pids $$!"; \
@@ -81,7 +81,7 @@ range:
 	cat $(RUNS)/range_chain_*.log $(RUNS)/range_cold_*.log
 
 # The rail falling at 100 uA, at 0.5 V/us and at 1 mV/us, at each corner.
-brownout:
+brownout: extract
 	mkdir -p $(RUNS)
 	pids=""; for corner in $(CORNERS); do \
 	  $(SIM) brownout --corner $$corner --at slope=5e5,1e3 -j 2 --out $(OUT)/brownout_$$corner > $(RUNS)/brownout_$$corner.log & pids="$$pids $$!"; \
@@ -89,7 +89,7 @@ brownout:
 	cat $(RUNS)/brownout_*.log
 
 # Device voltages in rect and lim during the +6 dBm start of the clamp bench.
-stress:
+stress: extract
 	mkdir -p $(RUNS)
 	pids=""; for corner in $(CORNERS); do \
 	  $(SIM) stress --corner $$corner --out $(OUT)/stress_$$corner > $(RUNS)/stress_$$corner.log & pids="$$pids $$!"; \
@@ -101,7 +101,7 @@ stress:
 
 # pce_core on the extracted core with and without estimated gate resistors
 # on the rectifier, which extraction leaves out.
-gate-resistance: gds
+gate-resistance: extract
 	mkdir -p $(RUNS)
 	$(SIM) gate_resistance --corner tt --out $(OUT)/gate_resistance | tee $(RUNS)/gate_resistance.log
 
@@ -115,18 +115,18 @@ crossings: extract
 
 dr: dr-ldo-dc dr-ldo-loop dr-cold-start dr-lim-leak dr-ldo-step dr-chain-t0 dr-timing
 
-dr-ldo-dc:
+dr-ldo-dc: extract
 	mkdir -p $(RUNS)
 	$(SIM) ldo_dc --corner tt,slow,fast --out $(OUT)/ldo_dc -j 3 | tee $(RUNS)/ldo_dc.log
 
-dr-ldo-loop:
+dr-ldo-loop: extract
 	mkdir -p $(RUNS)
 	$(SIM) ldo_loop --corner tt,fast --at iload=1e-4 --out $(OUT)/ldo_loop -j 2 | tee $(RUNS)/ldo_loop.log
 
 # One corner a call: the rail comes from the RF input, so the corners' vdd
 # does not reach this deck, and sign-off takes several corners of it only
 # where a row says so.
-dr-cold-start:
+dr-cold-start: extract
 	mkdir -p $(RUNS) plots
 	pids=""; for corner in $(CORNERS); do \
 	  $(SIM) cold_start --corner $$corner --out $(OUT)/cold_start_$$corner > $(RUNS)/cold_start_$$corner.log & pids="$$pids $$!"; \
@@ -134,19 +134,19 @@ dr-cold-start:
 	cat $(RUNS)/cold_start_*.log
 	$(PYTHON) -m leprect.plots cold_start $(OUT)/cold_start_tt/spec/cold_start/tt plots/cold_start_tt.png
 
-dr-lim-leak:
+dr-lim-leak: extract
 	mkdir -p $(RUNS)
 	$(SIM) lim_leak --corner fast --out $(OUT)/lim_leak | tee $(RUNS)/lim_leak_fast.log
 
-dr-ldo-step:
+dr-ldo-step: extract
 	mkdir -p $(RUNS)
 	$(SIM) ldo_step --corner slow --out $(OUT)/ldo_step_slow | tee $(RUNS)/ldo_step_slow.log
 
-dr-chain-t0:
+dr-chain-t0: extract
 	mkdir -p $(RUNS)
 	$(SIM) chain --corner tt,slow,fast --out $(OUT)/chain_t0 -j 3 | tee $(RUNS)/chain_t0.log
 
-dr-timing:
+dr-timing: extract
 	mkdir -p $(RUNS)
 	for bench in chain pce por; do \
 	  /usr/bin/time -f "$$bench %e s wall %U s user" $(SIM) $$bench --corner tt -j 1 --out $(OUT)/time_$$bench \

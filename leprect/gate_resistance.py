@@ -19,13 +19,13 @@ import sys
 from pathlib import Path
 
 from leprect import pce, waves
+from leprect.merge import MOS
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "pce_core.spice"
 STAGE_NODES = ("in1p", "in1n", "in2p", "in2n")
 POLY_SHEET = 48.2                  # ohm per square, the kit's nominal poly
 POLY_CONTACT = 152.0               # ohm, one licon on poly
-MOS = re.compile(r"(?i)sky130_fd_pr__[np]fet_\w+")
 
 
 def stage_node(net):
