@@ -8,7 +8,10 @@
 * must fall to 1.374 V. A second comparator holds the release until vout is
 * above about 1.12 V, because the rail passes 1.43 V long before the 200 pF
 * output has charged. Both comparator outputs are active low, so that high
-* means reset. The output gate is a set-reset cell in the vout domain.
+* means reset. The output gate is a set-reset cell in the vout domain,
+* except its hold inverter, which runs from the rail: powered from vout it
+* had no defined level below about 0.9 V, and the latch released with vout
+* at 0.74 to 0.94 V in a +6 dBm cold start.
 * Release needs both comparators and only the rail comparator resets, so a
 * sag of vout under load does not toggle por_n.
 
@@ -101,7 +104,7 @@ xsp1 sp    okn   sb   vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xsp2 por_n voutn sp   vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ parallel pair
 xsp3 por_n hold  sp   vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ parallel pair
 xhn  hold  por_n vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ hold inverter
-xhp  hold  por_n vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ hold inverter
+xhp  hold  por_n vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ on the rail, so hold is high while vout is low; L 4 keeps it weak against xhn with por_n at vout
 xpd  por_n vss   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-down while vout is absent
 
 * ---------------------------------------------------------------- wiring

@@ -179,10 +179,17 @@ its figures are in the README, section 4.
        divider is trimmed to 1.18 Mohm. The bias-free hold, precharge and
        soft start of attempt 1 held the cold start under 1.248 V at typical
        and fast but broke the start row at slow and were not taken
-       (doc/attempts/ldo_startup_1.md). Open: vout at the cold-start release
+       (doc/attempts/ldo_startup_1.md). Attempt 2 (low-Vt pair and mirror,
+       wider pass, the soft start) met the cold start and the chain at tt
+       and slow in the start-up proxy, but the soft start's resistor-held
+       nodes find false operating points; attempt 3 held them with
+       transistors and overshot (doc/attempts/ldo_startup_2.md, _3.md).
+       Neither was taken. The POR's hold inverter now runs from the rail, so
+       por_n no longer rises with vout at 0.74 to 0.94 V in the +6 dBm cold
+       start. Open after three attempts: vout at the cold-start release
        (1.42 to 1.43 V, none within 4 us at slow), the chain's highest
-       vout at typical and fast, and the +6 dBm cold start, which releases
-       with vout at 0.74 to 0.94 V on its way to a 1.5 V overshoot.
+       vout at typical and fast, and the +6 dBm cold start, which now
+       releases on a 1.54 to 1.57 V overshoot.
      - Rows vout_release (cold_start at every corner), vout_peak and
        vout_mismatch (chain), brownout; `make range` adds the chain at
        +3 and +6 dBm and a +6 dBm cold start. vout_release and vout_peak

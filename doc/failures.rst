@@ -141,6 +141,32 @@ schematic at the corner named.
    its measures failed. A .nodeset of the rail at vdd and vout at 1.2 V
    starts the solver at the working levels.
 
+2.18 Offset of a low-Vt pair under a regular-Vt mirror
+   With the input pair on nfet_01v8_lvt and the mirror on pfet_01v8 at
+   4/4 um, the mirror node sat 1.0 to 1.2 V under the rail, the pair's fb
+   side ran near triode, and the systematic offset lifted vout by 20 to
+   60 mV (chain at fast 1.42 V in the start-up proxy). A low-Vt mirror
+   of the same size removes it; a 16/4 um mirror also removes it but its
+   pole near 2 MHz cost 3 to 4 degrees at fast, 100 uA
+   (doc/attempts/ldo_startup_2.md). With the low-Vt mirror and a pass 25 %
+   wider, the low-Vt pair keeps the brown-out row at slow (1.1555 V); the
+   dropout of 1.35 to 1.37 V in 2.15 was with the regular-Vt mirror.
+
+2.19 False roots of the soft start, again
+   Attempt 2 of the start-up met the cold start in the proxy at every
+   corner, but its soft start leaves sr and ss held by res_xhigh_po
+   resistors alone once it has finished. The simulator found the resistor
+   model's second root: vout at 2.04 V on a 1.43 V rail in por at tt, the
+   no-load vout of ldo_dc equal to the rail, and a collapsed rail in the
+   chain proxy at fast. Not taken (doc/attempts/ldo_startup_2.md).
+
+2.20 Linear soft-start ramp
+   Attempt 3 held the soft start's nodes with transistors: a current
+   source charges the ramp capacitor and a long low-Vt pfet lifts fb. The
+   linear ramp lets go of fb within a few hundred nanoseconds at its end,
+   vout overshot to 1.297 V at tt, and at slow the lift held the pass off
+   for the whole 4 us. Not taken (doc/attempts/ldo_startup_3.md).
+
 3. Power-on reset
 =================
 
@@ -198,6 +224,14 @@ schematic at the corner named.
 3.10 A 1 uA second-stage sink
    With 1 uA in the second stage's sink the stage could not hold okn high in
    reset, and the POR released at a 1.30 V rail. The sink is 250 nA.
+
+3.11 Hold inverter in the vout domain
+   The set-reset cell's hold inverter ran from vout, and below about 0.9 V
+   it had no defined level, so the cell let por_n rise with vout at 0.74
+   to 0.94 V in the +6 dBm cold start and at 0.82 V under a slow soft
+   start. The inverter now runs from the rail, with a 4 um pfet, so hold is
+   high while vout is low. The start-up proxy shows the +6 dBm release
+   waiting for vout (1.54 V at tt, after the regulator's overshoot).
 
 4. Limiter and bias
 ===================

@@ -58,8 +58,8 @@ standing in `signoff/pending` with their reasons. The last five rows are the pro
 | model_vrect (%) | <= 5 | | | | not built, pending |
 | pce_stretch (%) | >= 28 | 48.58 | | | met (stretch) |
 | vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.197 | | | met (stretch) |
-| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.427 | no release in 4 us | 1.421 | **missed**, pending |
-| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.258 | 1.234 | 1.336 | **missed** at tt and fast, pending |
+| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.427 | no release in 4 us | 1.421 | **missed** after three recorded attempts (doc/attempts/ldo_startup_*.md), pending |
+| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.258 | 1.234 | 1.336 | **missed** at tt and fast after three recorded attempts, pending |
 | vout_10ua, vout at 10 uA before the load step (V) | 1.152 to 1.248 | 1.220 | 1.215 | 1.240 | met |
 | brownout, lowest vout on a 0.5 V/us fall until por_n falls (V) | >= 1.152 | 1.183 | 1.167 | 1.198 | met |
 
@@ -206,17 +206,22 @@ corner. Every chain run must release and regulate.
 | chain, +3 dBm | highest vout / rail (V) | 1.265 / 1.814 | 1.241 / 1.820 | 1.342 / 1.816 |
 | chain, +6 dBm | t_ready_us / vout_v (V) | 0.158 / 1.197 | 0.499 / 1.185 | 0.309 / 1.211 |
 | chain, +6 dBm | highest vout / rail (V) | 1.273 / 1.864 | 1.243 / 1.872 | 1.363 / 1.854 |
-| cold start, +6 dBm, 4 us | vout at the release (V) | 0.935 | no release | 0.745 |
-| cold start, +6 dBm, 4 us | highest vout / rail (V) | 1.485 / 1.657 | 0.012 / 1.628 | 1.513 / 1.661 |
-| cold start, +6 dBm, 4 us | highest shunt current below a 1.5 V rail (uA) | 2,434 | 2,382 | 2,056 |
+| cold start, +6 dBm, 4 us | vout at the release (V) | 1.538 | no release | 1.566 |
+| cold start, +6 dBm, 4 us | highest vout / rail (V) | 1.539 / 1.655 | 0.012 / 1.628 | 1.568 / 1.659 |
+| cold start, +6 dBm, 4 us | vout at 4 us (V) | 1.019 | 0.012 | 1.212 |
+| cold start, +6 dBm, 4 us | highest shunt current below a 1.5 V rail (uA) | 2,433 | 2,382 | 2,056 |
 
-Every chain releases and regulates. The +6 dBm cold start misses. At tt and fast the regulator
-turns the pass on late and vout rises at about 3 V/us, faster than the POR's 125 nA output
-comparator follows, so por_n rises with vout at 0.94 V (tt) and 0.74 V (fast), before vout is in
-its window. vout then overshoots to 1.49 to 1.51 V and, at tt, dips to 1.09 V at 3.5 us with the
-load running. At slow the regulator has not started by 4 us. The miss stands in
-`signoff/pending` (cold_start_6dbm). The chains were run with `--samples 0` and the cold starts
-alongside the end of run D.
+Every chain releases and regulates. The +6 dBm cold start misses. The chains and a first set of
+cold starts were run alongside the end of run D, with `--samples 0`. In that first set por_n rose
+with vout at 0.94 V (tt) and 0.74 V (fast), because the POR's hold inverter ran from vout and had
+no defined level below about 0.9 V (doc/failures.rst 3.11). The inverter now runs from the rail,
+and the cold starts in the table were run again with it (the `make range` cold-start commands,
+716 to 769 CPU-s each): por_n now waits for vout, but the regulator turns the pass on late and
+hard, vout overshoots to 1.54 V (tt) and 1.57 V (fast), and the release comes on the overshoot. At
+tt the released load then pulls vout to 1.02 V at 4 us. At slow the regulator has not started by
+4 us. The miss stands in `signoff/pending` (cold_start_6dbm); the chains were not rerun, as the
+hold inverter does not act with vout preset at 1.2 V (the start-up proxy gives the same chain
+figures with either inverter).
 
 ### 5.2 Crossings
 
