@@ -13,7 +13,7 @@ RUNS    := build/runs
 CORNERS := tt slow fast
 JOBS    ?= 3
 
-.PHONY: all deps chain gds extract test pytest signoff tables match range stress brownout crossings gate-resistance \
+.PHONY: all deps chain gds extract model test pytest signoff tables match range stress brownout crossings gate-resistance model-records \
         dr dr-ldo-dc dr-ldo-loop dr-cold-start dr-lim-leak dr-ldo-step dr-chain-t0 dr-timing clean
 
 # ---------------------------------------------------------------- main job
@@ -45,6 +45,16 @@ extract: gds
 	signoff extract signoff/core.toml core
 	$(PYTHON) -m leprect.merge build/extracted/core.spice build/extracted/core_merged.spice
 
+# ---------------------------------------------------------------- model
+
+MODELS := core ldo por
+
+model: $(MODELS:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # ---------------------------------------------------------------- tests
 
 test: pytest signoff
@@ -52,7 +62,7 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: extract
+signoff: extract model
 	mkdir -p build
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -79,6 +89,24 @@ range: extract
 	  $(SIM) cold_start --corner $$corner --at prf_dbm=6 --out $(OUT)/range_cold_$$corner > $(RUNS)/range_cold_$$corner.log & pids="$$pids $$!"; \
 	done; for pid in $$pids; do wait $$pid || exit 1; done
 	cat $(RUNS)/range_chain_*.log $(RUNS)/range_cold_*.log
+
+# The model fitted at each corner, then rail and vout against input power
+# and a 100 us RF fade at 100 uA on it. A corner whose fit fails stops here.
+model-records: extract model
+	mkdir -p $(RUNS) plots
+	signoff sim $(CONFIG) model --corner tt,slow,fast -j 3 --out $(OUT)/model_records > $(RUNS)/model_records.log || true
+	for corner in $(CORNERS); do \
+	  cards=$(OUT)/model_records/spec/model/$$corner/model_cards.spice; \
+	  [ -f $$cards ] || { echo "no fitted model at $$corner"; exit 1; }; \
+	  echo "== $$corner"; \
+	  $(PYTHON) -m leprect.records sweep $$cards build/records/$$corner build/records/sweep_$$corner.png; \
+	  $(PYTHON) -m leprect.records fade $$cards build/records/$$corner build/records/fade_$$corner.png; \
+	done | tee $(RUNS)/model_records_figures.log
+	$(PYTHON) -m leprect.records pce $(OUT)/model_records plots/pce_power.png | tee -a $(RUNS)/model_records_figures.log
+	$(PYTHON) -m leprect.records load $(OUT)/model_records plots/vout_load.png | tee -a $(RUNS)/model_records_figures.log
+	$(PYTHON) -m leprect.records por $(OUT)/model_records plots/por_thresholds.png
+	cp build/records/sweep_tt.png plots/model_power_sweep.png
+	cp build/records/fade_tt.png plots/model_rf_fade.png
 
 # The rail falling at 100 uA, at 0.5 V/us and at 1 mV/us, at each corner.
 brownout: extract

@@ -15,7 +15,8 @@
 * The rail rises to vlow in 2 us and rests there while the bias starts and
 * vout charges. It then sweeps through both thresholds at slope (V/s), so
 * a 1 us comparator delay costs 0.75 mV at the rail. The run ends at tdown,
-* 525 us, which the tran line repeats.
+* 525 us, which the tran line repeats. Steps of 250 ns move the rail by
+* 0.19 mV; against 100 ns steps the thresholds moved by 0.1 mV at tt.
 .param tup={40e-6 + (vhigh - vlow)/slope}
 .param tdown={tup + 5e-6 + (vhigh - vlow)/slope}
 vrail vsrc 0 pwl(0 0 2u {vlow} 40u {vlow} {tup} {vhigh} {tup+5u} {vhigh} {tdown} {vlow})
@@ -39,7 +40,7 @@ cdomain por_n 0 50f
 
 .control
 save vrect vout por_n
-tran 100n 525u 0 100n
+tran 250n 525u 0 250n
 
 * por_n is high above half of its own supply, vout, and above 0.4 V, where
 * the load switch starts to conduct

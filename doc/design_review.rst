@@ -221,8 +221,14 @@ its figures are in the README, section 4.
      - A model of the rectifier, regulator and POR without the limiter
        settles 18 % above the transistors' rail.
      - blocks a row
-     - Not built yet. The model is listed in signoff/pending.
-     - Row model_vrect, pending.
+     - Fixed. The core model's rail current is the rectifier's envelope
+       table less the limiter's DC draw, fitted at each corner to a DC sweep
+       of the extracted core from 0.5 to 2.4 V with 10 mV points, so the
+       model holds the clamp. Its +6 dBm cold start reaches 1.635 to
+       1.640 V (records R1).
+     - Rows model_vrect, model_vout and model_rail6 (bench model, every
+       corner); the fault with one divider unit left out fails
+       model_rail6.
    * - DR16
      - 23 chain runs, three cold starts, the model, its fault and the drawn
        core's checks add to about 18,000 CPU-s, past CI's 120 minutes on two
@@ -231,7 +237,9 @@ its figures are in the README, section 4.
      - The whole-circuit rows simulate the extracted core with each
        transistor's fingers merged into one device (93 transistors to 19), the
        chain runs 1.1 us and the cold start 4 us, both at 25 ps steps, and
-       every bench's CPU time is recorded.
+       every bench's CPU time is recorded. The model bench fits from
+       held-rail RF runs at 20 ps steps and a 0.6 us held-load run, about
+       80 CPU-s a corner, and the por bench takes 250 ns steps.
      - The timed clean-clone CI run in the README, section 6.
    * - DR17
      - When the RF is lost at 100 uA the rail falls at about 0.5 V/us, and the

@@ -12,8 +12,11 @@ class WaveError(ValueError):
     """A waveform file that is missing, garbled or too short."""
 
 
-def read(path, names=()):
-    """{vector name: numpy array} of one wrdata file, checked for the names asked."""
+def read(path, names=(), ordered=True):
+    """{vector name: numpy array} of one wrdata file, checked for the names asked.
+
+    A falling DC sweep is read with ordered=False, which keeps its rows as
+    written."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"no waveform file {path}")
@@ -29,12 +32,13 @@ def read(path, names=()):
         raise WaveError(f"{path} has rows of another width than its header")
     if not np.all(np.isfinite(rows)):
         raise WaveError(f"{path} holds a value that is not finite")
-    steps = np.diff(rows[:, 0])
-    if np.any(steps < 0):
-        raise WaveError(f"{path}: time runs backwards")
-    # ngspice can write a time point twice, at a breakpoint or at the end of
-    # the run; the later copy is kept.
-    rows = rows[np.append(steps > 0, True)]
+    if ordered:
+        steps = np.diff(rows[:, 0])
+        if np.any(steps < 0):
+            raise WaveError(f"{path}: time runs backwards")
+        # ngspice can write a time point twice, at a breakpoint or at the end
+        # of the run; the later copy is kept.
+        rows = rows[np.append(steps > 0, True)]
     waves = {name.lower(): rows[:, index] for index, name in enumerate(header)}
     missing = [name for name in names if name.lower() not in waves]
     if missing:

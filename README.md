@@ -87,6 +87,7 @@ The project needs these tools, which `.ci/run` checks for or installs:
 |------|-----|
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice | every bench |
+| OpenVAF | compiles the Verilog-A model in `model/` (`make model`) |
 | sky130A under `$PDK_ROOT` | device models, Magic's device generators and the DRC and LVS set-ups |
 | Magic, netgen and KLayout | device cells of the layout; DRC, LVS and extraction through `signoff` |
 | Python 3 with numpy, matplotlib, pytest and gdstk | measurements, budget, tables, tests, plots, the layout script |
@@ -105,7 +106,8 @@ device (`leprect/merge.py`), which every row of `leprect.toml` simulates. Other 
 `make tables` (gm/ID and delay tables into `build/tables`), `make match` (retunes
 `benches/match.spice` on the extracted core), the recorded runs of section 5 (`make range`,
 `make crossings`, `make stress`, `make brownout`, `make gate-resistance`) and the design-review
-runs `make dr` (section 4).
+runs `make dr` (section 4). `make model` compiles the Verilog-A model, and `make model-records`
+fits it at each corner and runs the records of the datasheet on it.
 
 ## 3 Layout of the repository
 
