@@ -58,7 +58,9 @@ xswo  npo  pgate vout  0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 p
 save vrect vout xdut.xcore.xlim_g
 
 * event 1: discharged rail and output
-tran 20p $&tstop1 0 20p
+* 25 ps steps, 17 a cycle as in the chain; against 20 ps the highest rail
+* moved by 0.5 mV at slow
+tran 25p $&tstop1 0 25p
 meas tran vrail_max1_v max v(vrect)
 meas tran vrail_end1_v find v(vrect) at=$&tstop1
 set vmax1 = "$&vrail_max1_v"
@@ -71,7 +73,7 @@ let tr1 = treturn
 let tr2 = treturn + trise
 alter @vgate[pwl] = [ 0 3.3 $&tg1 3.3 $&tg2 0 ]
 alter @venv[pwl] = [ 0 0 $&tr1 0 $&tr2 1 ]
-tran 20p $&tstop2 0 20p
+tran 25p $&tstop2 0 25p
 meas tran vrail_ret_v find v(vrect) at=$&treturn
 meas tran vout_ret_v find v(vout) at=$&treturn
 meas tran vrail_max2_v max v(vrect) from=$&trel to=$&tstop2

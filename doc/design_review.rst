@@ -183,10 +183,12 @@ its figures are in the README, section 4.
        wider pass, the soft start) met the cold start and the chain at tt
        and slow in the start-up proxy, but the soft start's resistor-held
        nodes find false operating points; attempt 3 held them with
-       transistors and overshot (doc/attempts/ldo_startup_2.md, _3.md).
-       Neither was taken. The POR's hold inverter now runs from the rail, so
+       transistors and overshot, and attempt 4 made its resistors of MOS
+       devices, which spread too far over the corners
+       (doc/attempts/ldo_startup_2.md to _4.md).
+       None was taken. The POR's hold inverter now runs from the rail, so
        por_n no longer rises with vout at 0.74 to 0.94 V in the +6 dBm cold
-       start. Open after three attempts: vout at the cold-start release
+       start. Open after four attempts: vout at the cold-start release
        (1.42 to 1.43 V, none within 4 us at slow), the chain's highest
        vout at typical and fast, and the +6 dBm cold start, which now
        releases on a 1.54 to 1.57 V overshoot.
@@ -222,10 +224,12 @@ its figures are in the README, section 4.
        settles 18 % above the transistors' rail.
      - blocks a row
      - Fixed. The core model's rail current is the rectifier's envelope
-       table less the limiter's DC draw, fitted at each corner to a DC sweep
+       table less the limiter's draw, fitted at each corner to a DC sweep
        of the extracted core from 0.5 to 2.4 V with 10 mV points, so the
-       model holds the clamp. Its +6 dBm cold start reaches 1.635 to
-       1.640 V (records R1).
+       model holds the clamp. Under RF the clamp sits 75 to 120 mV above
+       its DC knee; a free-rail RF run at +6 dBm sets that rise, and the
+       agreement is taken at 0 dBm, a run not used in the fit. The model's
+       +6 dBm cold start reaches 1.710 to 1.759 V (records R1).
      - Rows model_vrect, model_vout and model_rail6 (bench model, every
        corner); the fault with one divider unit left out fails
        model_rail6.

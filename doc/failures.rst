@@ -167,6 +167,13 @@ schematic at the corner named.
    vout overshot to 1.297 V at tt, and at slow the lift held the pass off
    for the whole 4 us. Not taken (doc/attempts/ldo_startup_3.md).
 
+2.21 MOS resistors in the soft start
+   Attempt 4 kept the RC ramp and made its resistors of gate-grounded
+   pfets. The ramp then ran fast at tt and fast (vout 1.261 and 1.311 V at
+   the release) and slow at slow (no release in 4 us), because the MOS
+   resistance spreads far more over the corners than res_xhigh_po. Not
+   taken (doc/attempts/ldo_startup_4.md).
+
 3. Power-on reset
 =================
 
@@ -410,3 +417,54 @@ schematic at the corner named.
    0.3 us past the latest release over the corners and slow samples, and the
    chain and the cold start step at 25 ps (17 points a cycle) instead of
    20 ps; the cold start runs 4 us instead of 5 us.
+
+7. Model
+========
+
+7.1 Clamp sweep too short for the divider fault
+   With the limiter's clamp moved to 2.1 V by the planted divider fault,
+   the model bench's DC sweep, which stopped at 1.9 V, never reached the
+   shunt's current and the fit stopped, which is no catch. The sweep runs
+   to 2.4 V, and the fit searches the knee within 0.1 V of where the draw
+   passes 10 uA.
+
+7.2 Ideal load in the power sweep
+   The model's DC sweep of input power with an ideal 100 uA sink on vout
+   found a root at -103 V below -4 dBm, where the rectifier cannot supply
+   the sink. The record takes 12 kohm on vout and sweeps down from
+   +6 dBm.
+
+7.3 POR model slower than the transistors
+   With a 50 ns time constant on its bistable nodes the model's POR reset
+   at a 1.16 V rail after the RF was lost, against about 1.34 V for the
+   transistors on a 0.5 V/us fall. The nodes take 10 ns, and the model
+   resets at 1.30 V on the model's 1 V/us fall.
+
+7.4 Resistor-model errors in the regulator's DC runs
+   The operating points of bias, regulator and POR print errors of the
+   res_xhigh_po model while gmin stepping, and then converge. The bench
+   judges each run by its exit status, the simulator's fatal messages and
+   the tables it must write, and checks the fitted levels against sane
+   ranges.
+
+7.5 Shunt current in the PCE record
+   A PCE taken from the held-rail currents as measured, shunt included,
+   came out negative above the clamp. The record takes the rectifier's
+   part from the model's table and subtracts the limiter's draw at 1.45 V.
+
+7.6 DC clamp under RF
+   With the limiter's draw from the DC sweep alone, the model's rail at
+   0 dBm and 100 uA sat at 1.61 V against 1.705 V for the transistors at
+   tt (5.6 %, row model_vrect). Under RF the limiter settles about 0.1 V
+   above its DC knee, and the held-rail RF runs, 20 ns long, end before
+   its loop moves (6.3 mA into the shunt at a held 1.7 V). A free-rail
+   run at +6 dBm now sets the rise of the knee, and the held-rail runs
+   stay below the clamp (0.6, 1.1 and 1.5 V).
+
+7.7 Held-load run started above the knee
+   Started at a rail 30 mV above the DC knee, the held-load run's
+   operating point had the shunt on at its DC level, which dumped the rail
+   to 0.97 V, and a start at 1.6 V had not settled in 0.6 us though the
+   settling check passed it once at 1.636 V. The run starts 10 mV under the
+   fitted knee, overshoots and settles within 0.35 us.
+

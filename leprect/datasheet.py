@@ -27,7 +27,8 @@ MODEL_PARAMETERS = (
     ("v_knee_v", "V", "clamp knee"),
     ("v_soft_mv", "mV", "width of the knee"),
     ("g_shunt_ms", "mS", "shunt conductance above the knee"),
-    ("irf_0dbm_mid_ua", "uA", "rectifier current at 0 dBm into 1.2 V"),
+    ("dv_rf_mv", "mV", "rise of the knee under RF, from the +6 dBm free-rail run"),
+    ("irf_0dbm_mid_ua", "uA", "rectifier current at 0 dBm into 1.1 V"),
     ("v_noload_v", "V", "regulator output with no load"),
     ("g_loop_ms", "mS", "load regulation as a conductance"),
     ("r_on_ohm", "ohm", "pass resistance at the dropout point"),
@@ -38,6 +39,7 @@ MODEL_PARAMETERS = (
 )
 
 MODEL_FIGURES = (
+    ("vrect_6dbm_transistors_v", "V", "rail of the held-load transistor run, +6 dBm, 100 uA"),
     ("vrect_transistors_v", "V", "rail of the held-load transistor run, 0 dBm, 100 uA"),
     ("vrect_model_v", "V", "model's settled rail in its 0 dBm cold start"),
     ("t_release_us", "us", "model's release time, 0 dBm cold start"),

@@ -6,13 +6,14 @@
 Every parameter comes from transistor runs made here, at the corner that
 signoff sets, on $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 - a DC sweep of the core with no RF, 0.5 to 2.4 V, for the limiter's clamp;
-- RF runs of the match and core on a held rail, three levels at each of
-  five powers, for the rectifier's envelope current;
+- RF runs of the match and core on a held rail, three levels below the
+  clamp at each of five powers, for the rectifier's envelope current;
 - DC runs of bias and regulator, for the no-load level, the load
   regulation, the dropout point and the quiescent draw;
 - a rail ramp through the POR, and a DC sweep of vout, for its thresholds;
-- a held-load run of the match and core at 0 dBm, the rail free on its
-  100 pF and loaded with 100 uA plus the quiescent draw, for the agreement.
+- held-load runs of the match and core, the rail free on its 100 pF and
+  loaded with 100 uA plus the quiescent draw: at +6 dBm for the rise of
+  the limiter's knee under RF, and at 0 dBm for the agreement.
 
 The model then starts from 0 V at 0 dBm and at +6 dBm into 100 pF and
 200 pF with 100 uA behind por_n, and the figures are printed.
@@ -36,7 +37,7 @@ OSDI = [ROOT / "build" / "model" / f"{block}.osdi" for block in ("core", "ldo", 
 
 POWERS_DBM = (-6, -3, 0, 3, 6)
 POWER_NAMES = ("m6", "m3", "0", "p3", "p6")
-RAILS_V = (0.6, 1.2, 1.8)
+RAILS_V = (0.6, 1.1, 1.5)
 RAIL_NAMES = ("lo", "mid", "hi")
 LOAD_A = 100e-6
 R_DIV = 2.4e6                      # ohm, the regulator's feedback divider
@@ -44,16 +45,17 @@ WINDOW_V = (1.152, 1.248)
 VREF_V = 0.6
 IBL_A = 250e-9
 
-# RF runs: 20 ps steps, 21 a cycle, settled for 15 ns and averaged over 12 cycles
-RF_STEP = 20e-12
+# RF runs: 25 ps steps, 17 a cycle as in the chain, settled for 15 ns and
+# averaged over 12 cycles
+RF_STEP = 25e-12
 RF_SETTLE = 15e-9
 RF_CYCLES = 12
 FREQ = 2.4e9
 
 # held-load run
 HOLD_STEP = 25e-12
-HOLD_STOP = 0.6e-6
-HOLD_WINDOW = 0.2e-6
+HOLD_STOP = 0.5e-6
+HOLD_WINDOW = 0.15e-6
 HOLD_SETTLED_V = 0.005
 
 # POR ramp, 3 mV/us
@@ -214,23 +216,25 @@ vhold vrect 0 {vhold}
     return waves.mean(table["time"], table["irail"], RF_SETTLE, stop)
 
 
-def held_load(folder, header, netlist, sink):
+def held_load(folder, name, header, netlist, sink, start, prf_dbm):
+    """Settled rail of the match and core with sink on the rail; the rail starts at start."""
     body = f""".include match.spice
 .include rf_source.spice
 venv env 0 pwl(0 0 1n 1)
-xsrc sp sn env 0 rf_source prf_dbm=0 freq={FREQ}
+xsrc sp sn env 0 rf_source prf_dbm={prf_dbm} freq={FREQ}
 xmatch sp sn rfp rfn match
 vrefs vrefs 0 {VREF_V}
 rref vrefs vref 10k
 ibl vrect ibl {IBL_A}
 xcore rfp rfn vrect vref ibl 0 core
 isink vrect 0 {sink}
-.ic v(vrect)=1.6 v(xcore.xrect_vmid)=0.8 v(xcore.xrect_in1p)=0.4 v(xcore.xrect_in1n)=0.4
-+ v(xcore.xrect_in2p)=1.2 v(xcore.xrect_in2n)=1.2"""
+.ic v(vrect)={start:.4f} v(xcore.xrect_vmid)={start / 2:.4f}
++ v(xcore.xrect_in1p)={start / 4:.4f} v(xcore.xrect_in1n)={start / 4:.4f}
++ v(xcore.xrect_in2p)={3 * start / 4:.4f} v(xcore.xrect_in2n)={3 * start / 4:.4f}"""
     body = inner_names(body, netlist)
     control = f"tran {HOLD_STEP} {HOLD_STOP} 0 {HOLD_STEP}\nwrdata hold.txt v(vrect)"
-    table = run(folder, "hold", transistor_deck("match and core at 0 dBm, rail loaded", header, netlist, body,
-                                                control), "hold.txt")
+    table = run(folder, name, transistor_deck(f"match and core at {prf_dbm} dBm, rail loaded", header, netlist,
+                                              body, control), "hold.txt")
     time, rail = table["time"], table["v(vrect)"]
     start, middle = HOLD_STOP - HOLD_WINDOW, HOLD_STOP - HOLD_WINDOW / 2
     early, late = waves.mean(time, rail, start, middle), waves.mean(time, rail, middle, HOLD_STOP)
@@ -300,7 +304,7 @@ xbias vrect ibl ibo ibp 0 bias
 xpor vrect vref ibp vout por_n 0 por
 xmlim ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08"""
     table = run(folder, "por_vout", transistor_deck("POR's vout comparator", header, netlist, body,
-                                                    "dc vout 0.9 1.3 0.002\nwrdata vout.txt v(xpor.voutn)"),
+                                                    "dc vout 0.9 1.3 0.005\nwrdata vout.txt v(xpor.voutn)"),
                 "vout.txt")
     v_ok = rail_at(table["v-sweep"], table["v(xpor.voutn)"], 0.8, rising=False)
     return {"v_rise": v_rise, "v_fall": v_fall, "v_ok": v_ok}
@@ -308,8 +312,32 @@ xmlim ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=
 
 # ---------------------------------------------------------------- the model
 
-def model_cards(clamp, table, ldo, thresholds):
-    core = {"r_quiet": clamp[0], "v_knee": clamp[1], "v_soft": clamp[2], "g_shunt": clamp[3]}
+def rectifier_current(table, power_name, volts):
+    """The core model's rectifier current at one table power, quadratic through the held rail levels."""
+    amps = [table[f"irf_{power_name}_{name}"] for name in RAIL_NAMES]
+    return float(np.polyval(np.polyfit(RAILS_V, amps, 2), volts))
+
+
+def knee_lift(clamp, table, rail, sink):
+    """Rise of the limiter's knee under RF that puts the model's +6 dBm rail where the transistors' settled."""
+    shunt = rectifier_current(table, "p6", rail) - sink
+    if clamp_current(rail, *clamp) <= shunt:
+        return 0.0
+    low, high = 0.0, 1.0
+    for _ in range(60):
+        lift = 0.5 * (low + high)
+        r_quiet, v_knee, v_soft, g_shunt = clamp
+        if clamp_current(rail, r_quiet, v_knee + lift, v_soft, g_shunt) > shunt:
+            low = lift
+        else:
+            high = lift
+    return 0.5 * (low + high)
+
+
+def model_cards(clamp, lift, table, ldo, thresholds):
+    core = {f"v_{name}": rail for name, rail in zip(RAIL_NAMES, RAILS_V)}
+    core.update({"r_quiet": clamp[0], "v_knee": clamp[1], "v_soft": clamp[2], "g_shunt": clamp[3],
+                 "dv_rf": lift})
     core.update(table)
     cards = [f".model core_env leprect_core {' '.join(f'{k}={v:.6g}' for k, v in core.items())}",
              f".model ldo_env leprect_ldo v_noload={ldo['v_noload']:.6g} g_loop={ldo['g_loop']:.6g} "
@@ -318,11 +346,11 @@ def model_cards(clamp, table, ldo, thresholds):
     return "\n".join(cards)
 
 
-def model_start(folder, name, cards, prf_dbm, stop=10e-6):
-    """The model's cold start from 0 V; RF on at 10 ns, 100 uA behind por_n."""
-    text = f"""* model cold start at {prf_dbm} dBm
+def front_end(cards, prf, step, stop, table):
+    """Deck of the model's front end: the RF power as the pwl prf, 100 pF and 200 pF, 100 uA behind por_n."""
+    return f"""* model front end
 {cards}
-vprf prf 0 pwl(0 -60 10n -60 20n {prf_dbm})
+vprf prf 0 pwl({prf})
 ncore vrect 0 prf core_env
 cstore vrect 0 100p
 nldo vrect vout 0 ldo_env
@@ -333,11 +361,16 @@ bload vout 0 i = {LOAD_A} * v(por_n) / (v(vout) + 1m)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n {stop} 0 2n
-wrdata start.txt v(vrect) v(vout) v(por_n)
+tran {step} {stop} 0 {step}
+wrdata {table} v(vrect) v(vout) v(por_n)
 .endc
 .end
 """
+
+
+def model_start(folder, name, cards, prf_dbm, stop=10e-6):
+    """The model's cold start from 0 V; RF on at 10 ns, 100 uA behind por_n."""
+    text = front_end(cards, f"0 -60 10n -60 20n {prf_dbm}", 2e-9, stop, "start.txt")
     table = run(folder, name, text, "start.txt")
     time, rail, vout, por_n = table["time"], table["v(vrect)"], table["v(vout)"], table["v(por_n)"]
     released = np.flatnonzero((por_n >= 0.6) & (time > 20e-9))
@@ -364,16 +397,20 @@ def main():
             table[f"irf_{power_name}_{rail_name}"] = into_rail + float(np.interp(rail, volts, amps))
     ldo = regulator(folder, header, netlist)
     thresholds = por(folder, header, netlist)
-    cards = model_cards(clamp, table, ldo, thresholds)
-    (folder / "model_cards.spice").write_text(cards + "\n")
 
+    # the rail starts just under the fitted knee, with the shunt still off
     sink = LOAD_A + ldo["draw"]
-    rail_transistors = held_load(folder, header, netlist, sink)
+    rail6 = held_load(folder, "hold_6dbm", header, netlist, sink, clamp[1] - 0.01, 6)
+    lift = knee_lift(clamp, table, rail6, sink)
+    cards = model_cards(clamp, lift, table, ldo, thresholds)
+    (folder / "model_cards.spice").write_text(cards + "\n")
+    rail_transistors = held_load(folder, "hold_0dbm", header, netlist, sink, clamp[1] - 0.01, 0)
     start = model_start(folder, "start_0dbm", cards, 0)
     start6 = model_start(folder, "start_6dbm", cards, 6)
 
     figures = {"r_quiet_mohm": clamp[0] / 1e6, "v_knee_v": clamp[1], "v_soft_mv": clamp[2] * 1e3,
-               "g_shunt_ms": clamp[3] * 1e3, "irf_0dbm_mid_ua": table["irf_0_mid"] * 1e6,
+               "g_shunt_ms": clamp[3] * 1e3, "dv_rf_mv": lift * 1e3,
+               "irf_0dbm_mid_ua": table["irf_0_mid"] * 1e6, "vrect_6dbm_transistors_v": rail6,
                "v_noload_v": ldo["v_noload"], "g_loop_ms": ldo["g_loop"] * 1e3, "r_on_ohm": ldo["r_on"],
                "i_quiet_ua": ldo["i_quiet"] * 1e6, "v_rise_v": thresholds["v_rise"],
                "v_fall_v": thresholds["v_fall"], "v_ok_v": thresholds["v_ok"],

@@ -11,7 +11,7 @@ fade:  a cold start at 0 dBm, the RF lost for 100 us at 20 us, 100 uA
        behind por_n; the release, the reset and the second release.
 RUN is the --out folder of a model bench run at tt, slow and fast.
 pce:   PCE into a 1.45 V rail against power, from the rectifier table that
-       the model bench fitted, less the limiter's draw at 1.45 V.
+       the model bench fitted, less the limiter's DC draw at 1.45 V.
 load:  vout of the regulator's schematic on a 1.45 V rail against load.
 por:   por_n against the rail on the model bench's POR ramp.
 """
@@ -51,23 +51,8 @@ wrdata sweep.txt v(vrect) v(vout)
 
 def fade(cards, folder):
     off = FADE_START + FADE_LENGTH
-    text = f"""* model: RF lost for {FADE_LENGTH * 1e6:g} us at 100 uA
-{cards}
-vprf prf 0 pwl(0 -60 10n -60 20n 0 {FADE_START} 0 {FADE_START + 20e-9} -60 {off} -60 {off + 20e-9} 0)
-ncore vrect 0 prf core_env
-cstore vrect 0 100p
-nldo vrect vout 0 ldo_env
-cout vout 0 200p
-npor vrect vout por_n 0 por_env
-bload vout 0 i = {model.LOAD_A} * v(por_n) / (v(vout) + 1m)
-.control
-set wr_singlescale
-set wr_vecnames
-tran 5n {FADE_STOP} 0 5n
-wrdata fade.txt v(vrect) v(vout) v(por_n)
-.endc
-.end
-"""
+    prf = f"0 -60 10n -60 20n 0 {FADE_START} 0 {FADE_START + 20e-9} -60 {off} -60 {off + 20e-9} 0"
+    text = model.front_end(cards, prf, 5e-9, FADE_STOP, "fade.txt")
     table = model.run(folder, "fade", text, "fade.txt")
     time, rail, vout, por_n = table["time"], table["v(vrect)"], table["v(vout)"], table["v(por_n)"]
     high = por_n >= 0.6
@@ -76,42 +61,35 @@ wrdata fade.txt v(vrect) v(vout) v(por_n)
     return table, events
 
 
-def plot_sweep(power, rail, vout, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
-    axis.plot(power, rail, label="rail")
-    axis.plot(power, vout, label="vout")
-    axis.axhspan(*model.WINDOW_V, color="0.9")
-    axis.set_xlabel("available power (dBm)")
-    axis.set_ylabel("V")
-    axis.legend()
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-
-
-def plot_fade(table, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
-    for name, label in (("v(vrect)", "rail"), ("v(vout)", "vout"), ("v(por_n)", "por_n")):
-        axis.plot(table["time"] * 1e6, table[name], label=label)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.legend()
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-
-
 def figure():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     return plt.subplots(figsize=(5, 3.2), dpi=110)
+
+
+def finish(fig, axis, xlabel, ylabel, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend()
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
+def plot_sweep(power, rail, vout, path):
+    fig, axis = figure()
+    axis.plot(power, rail, label="rail")
+    axis.plot(power, vout, label="vout")
+    axis.axhspan(*model.WINDOW_V, color="0.9")
+    finish(fig, axis, "available power (dBm)", "V", path)
+
+
+def plot_fade(table, path):
+    fig, axis = figure()
+    for name, label in (("v(vrect)", "rail"), ("v(vout)", "vout"), ("v(por_n)", "por_n")):
+        axis.plot(table["time"] * 1e6, table[name], label=label)
+    finish(fig, axis, "time (us)", "V", path)
 
 
 def card_values(path, name):
@@ -130,17 +108,11 @@ def pce(run, plot):
         drawn = model.clamp_current(1.45, core["r_quiet"], core["v_knee"], core["v_soft"], core["g_shunt"])
         values = []
         for power, name in zip(model.POWERS_DBM, model.POWER_NAMES):
-            amps = [core[f"irf_{name}_{rail}"] for rail in model.RAIL_NAMES]
-            into = np.polyval(np.polyfit(model.RAILS_V, amps, 2), 1.45) - drawn
+            into = model.rectifier_current(core, name, 1.45) - drawn
             values.append(100 * into * 1.45 / available_power(power))
             print(f"{corner} {power:+d} dBm: pce_1v45_pct = {values[-1]:.2f}")
         axis.plot(model.POWERS_DBM, values, marker="o", label=corner)
-    axis.set_xlabel("available power (dBm)")
-    axis.set_ylabel("PCE into 1.45 V (%)")
-    axis.legend()
-    axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(plot)
+    finish(fig, axis, "available power (dBm)", "PCE into 1.45 V (%)", plot)
 
 
 def load(run, plot):
@@ -174,12 +146,7 @@ wrdata load.txt v(vout)
             print(f"{corner} {microamps} uA: vout_v = {np.interp(microamps * 1e-6, amps, vout):.4f}")
         axis.plot(amps * 1e6, vout, label=corner)
     axis.axhspan(*model.WINDOW_V, color="0.9")
-    axis.set_xlabel("load (uA)")
-    axis.set_ylabel("vout (V)")
-    axis.legend()
-    axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(plot)
+    finish(fig, axis, "load (uA)", "vout (V)", plot)
 
 
 def por(run, plot):
@@ -188,12 +155,7 @@ def por(run, plot):
         table = waves.read(Path(run, "spec", "model", corner, "por", "ramp.txt"), ("v(vrect)", "v(por_n)"))
         keep = table["time"] > 12e-6
         axis.plot(table["v(vrect)"][keep], table["v(por_n)"][keep], label=corner)
-    axis.set_xlabel("rail (V)")
-    axis.set_ylabel("por_n (V)")
-    axis.legend()
-    axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(plot)
+    finish(fig, axis, "rail (V)", "por_n (V)", plot)
 
 
 def main(argv):

@@ -5,12 +5,14 @@
 `include "disciplines.vams"
 
 // The rail current is the rectifier's envelope current less the limiter's
-// DC draw. The rectifier's part is a table of the current it gives into a
-// held rail, at three rail levels for each of five available powers, taken
-// from RF runs with the limiter's DC draw at the same level added back.
-// It is quadratic through the three rail levels and a Hermite cubic in the
-// RF amplitude, which falls to zero with no RF. The limiter's draw is fitted
-// to a DC sweep with no RF: a divider conductance and a softplus clamp.
+// draw. The rectifier's part is a table of the current it gives into a
+// held rail, at three rail levels below the clamp for each of five
+// available powers, taken from RF runs with the limiter's DC draw at the
+// same level added back. It is quadratic through the three rail levels and
+// a Hermite cubic in the RF amplitude, which falls to zero with no RF. The
+// limiter's draw is fitted to a DC sweep with no RF: a divider conductance
+// and a softplus clamp. Under RF the limiter clamps higher than in DC, by
+// dv_rf, which a free-rail RF run at +6 dBm sets.
 
 module leprect_core(vrect, gnd, prf);
   inout vrect, gnd;
@@ -19,8 +21,8 @@ module leprect_core(vrect, gnd, prf);
 
   // ---------------------------------------------------------------- table axes
   parameter real v_lo  = 0.6 from (0:inf);     // V, held rail levels of the RF runs
-  parameter real v_mid = 1.2 from (0:inf);     // V
-  parameter real v_hi  = 1.8 from (0:inf);     // V
+  parameter real v_mid = 1.1 from (0:inf);     // V
+  parameter real v_hi  = 1.5 from (0:inf);     // V
 
   // ---------------------------------------------------------------- rectifier current, A, at -6 -3 0 +3 +6 dBm
   parameter real irf_m6_lo  = 0.0;
@@ -44,13 +46,14 @@ module leprect_core(vrect, gnd, prf);
   parameter real v_knee  = 1.6  from (0:inf);  // V, where the shunt takes over
   parameter real v_soft  = 0.02 from (0:inf);  // V, width of the knee
   parameter real g_shunt = 0.01 from (0:inf);  // S, shunt conductance above the knee
+  parameter real dv_rf   = 0.0  from [0:inf);  // V, rise of the knee under RF
 
   parameter real i_floor = 1e-7 from (0:inf);  // A, softness of the rectifier's zero
 
   real v, amp, s, h00, h10, h01, h11;
   real a0, a1, a2, a3, a4, a5, m0, m1, m2, m3, m4, m5;
   real i0, i1, i2, i3, i4, i5, ilo, ihi, mlo, mhi, alo, ahi;
-  real irect, ilim, x, knee;
+  real irect, ilim, x, knee, lift;
 
   // quadratic through the three held rail levels
   analog function real rail_curve;
@@ -119,7 +122,9 @@ module leprect_core(vrect, gnd, prf);
     irect = 0.5 * (irect + sqrt(irect * irect + i_floor * i_floor));
 
     // limiter and divider
-    x = (v - v_knee) / v_soft;
+    // the knee rises with RF present and returns to its DC level without it
+    lift = dv_rf * amp * amp / (amp * amp + 0.01);
+    x = (v - v_knee - lift) / v_soft;
     if (x > 0.0)
       knee = x + ln(1.0 + exp(-x));
     else

@@ -91,7 +91,22 @@ def test_operating_point_table_without_its_figure_fails(tmp_path):
 def test_model_cards_name_every_parameter():
     table = {f"irf_{p}_{v}": 1e-4 for p in model.POWER_NAMES for v in model.RAIL_NAMES}
     ldo = {"v_noload": 1.23, "g_loop": 2.4e-3, "r_on": 35.0, "i_quiet": 7.5e-6}
-    cards = model.model_cards((1.8e6, 1.608, 0.002, 0.042), table, ldo,
+    cards = model.model_cards((1.8e6, 1.608, 0.002, 0.042), 0.1, table, ldo,
                               {"v_rise": 1.43, "v_fall": 1.374, "v_ok": 1.117})
     assert cards.count(".model") == 3
     assert "irf_p6_hi=0.0001" in cards and "v_knee=1.608" in cards and "r_on=35" in cards
+    assert "v_mid=1.1" in cards and "dv_rf=0.1" in cards
+
+
+def test_knee_lift_puts_the_model_rail_where_the_transistors_settled():
+    clamp = (1.8e6, 1.60, 0.001, 0.024)
+    table = {f"irf_{p}_{v}": 1.2e-3 for p in model.POWER_NAMES for v in model.RAIL_NAMES}
+    lift = model.knee_lift(clamp, table, 1.70, 0.2e-3)
+    assert model.clamp_current(1.70, clamp[0], clamp[1] + lift, clamp[2], clamp[3]) == pytest.approx(1.0e-3, rel=1e-6)
+    assert 0.05 < lift < 0.1
+
+
+def test_knee_lift_is_zero_when_the_dc_clamp_already_holds_the_rail():
+    clamp = (1.8e6, 1.60, 0.001, 0.024)
+    table = {f"irf_{p}_{v}": 1.2e-3 for p in model.POWER_NAMES for v in model.RAIL_NAMES}
+    assert model.knee_lift(clamp, table, 1.50, 0.2e-3) == 0.0

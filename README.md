@@ -58,8 +58,8 @@ standing in `signoff/pending` with their reasons. The last five rows are the pro
 | model_vrect (%) | <= 5 | | | | not built, pending |
 | pce_stretch (%) | >= 28 | 48.58 | | | met (stretch) |
 | vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.197 | | | met (stretch) |
-| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.427 | no release in 4 us | 1.421 | **missed** after three recorded attempts (doc/attempts/ldo_startup_*.md), pending |
-| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.258 | 1.234 | 1.336 | **missed** at tt and fast after three recorded attempts, pending |
+| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.427 | no release in 4 us | 1.421 | **missed** after four recorded attempts (doc/attempts/ldo_startup_*.md), pending |
+| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.258 | 1.234 | 1.336 | **missed** at tt and fast after four recorded attempts, pending |
 | vout_10ua, vout at 10 uA before the load step (V) | 1.152 to 1.248 | 1.220 | 1.215 | 1.240 | met |
 | brownout, lowest vout on a 0.5 V/us fall until por_n falls (V) | >= 1.152 | 1.183 | 1.167 | 1.198 | met |
 
@@ -115,11 +115,12 @@ fits it at each corner and runs the records of the datasheet on it.
 |------|----------|
 | `cells/` | one hand-written subcircuit a block: rect, lim, core, bias, ldo, por, and the top leprect |
 | `layout/` | the Magic device script and the gdstk script that draw the core, and its plot |
+| `model/` | the Verilog-A model: core envelope table with the clamp, regulator, POR |
 | `benches/` | ngspice testbenches, the antenna source, the L-match and the Norton rail |
-| `leprect/` | PCE, chain and stress measurements, gate-resistance run, netlist merge, budget, tables, match tuner, plots |
+| `leprect/` | PCE, chain and stress measurements, the model bench and its records, gate-resistance run, netlist merge, budget, tables, match tuner, plots, the datasheet's tables |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `crossings/` | the configuration of the crossing runs, which CI does not run |
-| `doc/` | design review, design failures and the records of attempts |
+| `doc/` | datasheet, design review, design failures and the records of attempts |
 | `tests/` | pytest cases of the measurements and the budget, and the planted faults (`tests/faults`) |
 
 ## 4 Design-review runs

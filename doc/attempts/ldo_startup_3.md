@@ -30,5 +30,4 @@ Not taken. The linear ramp lifts fb strongly until ss is near the rail and then 
 a few hundred nanoseconds, so the target moves faster at the end of the ramp than the OTA
 follows: vout overshoots to 1.297 V at typical, and at slow the lift holds the pass off for the
 whole 4 us run. The soft start needs a ramp that slows as it ends (the RC ramp of attempt 2)
-with every node held by a transistor, which is the next step for this row; it is left for later.
-The rows vout_release and vout_peak stay open with the first cut's figures.
+with every node held by a transistor, which attempt 4 tries (doc/attempts/ldo_startup_4.md).
