@@ -74,6 +74,18 @@ def values_of(folder):
     return values
 
 
+def printed(folder, figure):
+    """[(where, value, unit)] of a figure read from the runs' logs, for a row with no value in values.csv."""
+    bench, name = figure.split(".")
+    found = []
+    for corner in CORNERS:
+        log = Path(folder, "spec", bench, corner, "run.log")
+        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log.read_text()) if log.is_file() else None
+        if match:
+            found.append((corner, float(match[1]), ""))
+    return found
+
+
 def margin(value, row):
     distances = []
     if "min" in row:
@@ -107,7 +119,11 @@ def characteristics(configs, label):
     for config, folder in configs:
         values = values_of(folder)
         for row in rows_of(config):
-            found = values.get(row["name"])
+            found, missing = values.get(row["name"]), ""
+            if not found:
+                found = printed(folder, row["figure"])
+                corners = {where for where, _, _ in found}
+                missing = ", ".join(corner for corner in CORNERS if corner not in corners)
             if not found:
                 cells = (row["name"], limit_text(row), "not measured", "", "", row.get("unit", ""), source(row))
             else:
@@ -115,7 +131,8 @@ def characteristics(configs, label):
                 worst = min((value for _, value, _ in found), key=lambda value: margin(value, row))
                 cells = (row["name"] + (" (stretch)" if row.get("stretch") else ""), limit_text(row),
                          number(min(typical, key=lambda value: margin(value, row))) if typical else "",
-                         number(worst), number(margin(worst, row)), found[0][2], source(row))
+                         number(worst) + (f", none at {missing}" if missing else ""),
+                         number(margin(worst, row)), row.get("unit", found[0][2]), source(row))
             lines.append(f"   * - {cells[0]}")
             lines += [f"     - {cell}" for cell in cells[1:]]
     lines.append("")

@@ -216,8 +216,11 @@ vhold vrect 0 {vhold}
     return waves.mean(table["time"], table["irail"], RF_SETTLE, stop)
 
 
-def held_load(folder, name, header, netlist, sink, start, prf_dbm):
-    """Settled rail of the match and core with sink on the rail; the rail starts at start."""
+def held_load(folder, name, header, netlist, sink, start, prf_dbm, stop=HOLD_STOP):
+    """Settled rail of the match and core with sink on the rail; the rail starts at start.
+
+    A run that has not settled is made once more, three times as long, and
+    fails if it has still not settled."""
     body = f""".include match.spice
 .include rf_source.spice
 venv env 0 pwl(0 0 1n 1)
@@ -232,15 +235,17 @@ isink vrect 0 {sink}
 + v(xcore.xrect_in1p)={start / 4:.4f} v(xcore.xrect_in1n)={start / 4:.4f}
 + v(xcore.xrect_in2p)={3 * start / 4:.4f} v(xcore.xrect_in2n)={3 * start / 4:.4f}"""
     body = inner_names(body, netlist)
-    control = f"tran {HOLD_STEP} {HOLD_STOP} 0 {HOLD_STEP}\nwrdata hold.txt v(vrect)"
+    control = f"tran {HOLD_STEP} {stop} 0 {HOLD_STEP}\nwrdata hold.txt v(vrect)"
     table = run(folder, name, transistor_deck(f"match and core at {prf_dbm} dBm, rail loaded", header, netlist,
                                               body, control), "hold.txt")
     time, rail = table["time"], table["v(vrect)"]
-    start, middle = HOLD_STOP - HOLD_WINDOW, HOLD_STOP - HOLD_WINDOW / 2
-    early, late = waves.mean(time, rail, start, middle), waves.mean(time, rail, middle, HOLD_STOP)
+    first, middle = stop - HOLD_WINDOW, stop - HOLD_WINDOW / 2
+    early, late = waves.mean(time, rail, first, middle), waves.mean(time, rail, middle, stop)
     if abs(late - early) > HOLD_SETTLED_V:
+        if stop == HOLD_STOP:
+            return held_load(folder, name + "_long", header, netlist, sink, start, prf_dbm, 3 * HOLD_STOP)
         raise FitError(f"the held-load rail is still moving: {early:.4f} V then {late:.4f} V")
-    return waves.mean(time, rail, start, HOLD_STOP)
+    return waves.mean(time, rail, first, stop)
 
 
 def regulator(folder, header, netlist):

@@ -25,6 +25,9 @@ beta-multiplier bias feeds every amplifier, and the 0.6 V reference arrives thro
                                         +---> always-on load <--- (released when high)
 ```
 
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, the characteristics
+over the corners, start-up and reset timing, the quiescent budget, the layout and the model.
+
 ## 1 Results
 
 The table gives every row as the last whole sign-off run measured it: `bash .ci/run` on a clean
@@ -33,7 +36,8 @@ clone with an empty HOME (run D), which drew and extracted the core and ran `sig
 lim) is the extracted layout, as Magic extracts it with capacitance only and with each
 transistor's fingers merged into one device (`make extract`); bias, ldo and por are schematics,
 with junction areas and estimated wire loads. signoff's own table labels these rows "met on the
-schematic". No figure comes from a model, which does not exist yet. Corners are tt (27 C), slow
+schematic". The rows model_vrect, model_vout and model_rail6 come from the Verilog-A model, fitted
+in the same run at each corner to transistor runs on the extracted core (bench model). Corners are tt (27 C), slow
 (ss, -20 C, high R and C) and fast (ff, 85 C, low R and C). Only SIGNOFF PASS is signed off:
 `core.toml` ends SIGNOFF PASS, and `leprect.toml` ends SIGNOFF OPEN, with the rows marked missed
 standing in `signoff/pending` with their reasons. The last five rows are the project's own.
@@ -74,8 +78,10 @@ core alone, in run D.
 | area (um2), wiring capacitance (fF) | | 86,185, 6,063 | | | recorded |
 | layout fault (limiter pair's drains swapped) | caught | | | | caught by LVS |
 
-The circuit fault of `leprect.toml` (the POR's hysteresis resistor at a tenth of its value) is
-caught by row por_hyst. The chain's start-up and the 0 dBm cold start at tt from run D are
+The circuit faults of `leprect.toml` are both caught: the POR's hysteresis resistor at a tenth of
+its value fails row por_hyst, and one unit left out of the limiter's divider, in the schematic and
+the layout alike, fails row model_rail6 (the model's +6 dBm rail), while model_vrect still passes
+on the refitted model. The chain's start-up and the 0 dBm cold start at tt from run D are
 plotted in `plots/chain_startup.png` and `plots/cold_start_tt.png`, and the layout in
 `plots/core_layout.png`.
 
