@@ -1,0 +1,415 @@
+==============================================================================
+leprect: 2.4 GHz RF power front end, 1.2 V at 100 uA
+==============================================================================
+
+1. Function
+===========
+
+leprect powers the always-on domain of a battery-free microcontroller in
+SKY130 from 0 to +6 dBm of available power at 2.4 GHz. A lumped L-match
+feeds a two-stage, fully differential, cross-coupled bridge rectifier with
+MIM coupling capacitors and 100 pF of rail storage. A referenced shunt
+limiter holds the rail (vrect) below the 1.95 V limit of the 1.8 V devices,
+a PMOS-pass regulator with a five-transistor OTA and a source follower gives
+1.2 V on a 200 pF on-chip output, and a power-on reset (POR) releases the
+load once the rail and the output are both up. A beta-multiplier bias feeds
+every amplifier from the rail, and the 0.6 V reference arrives through
+10 kohm.
+
+The block diagram below shows the signal path.
+
+::
+
+   100 ohm   +-------+ rfp  +--------------- core ---------------+
+   dipole ---| L-    |------| rect: 2 stacked cross-coupled      |--+-- vrect
+   0..+6 dBm | match |------| stages, 100 pF storage             |  |   (100 pF)
+             +-------+ rfn  | lim: divider, pair, driver, shunt  |--+
+                            +------------------------------------+  |
+   vref 0.6 V --10 kohm--+-------------------+------------+         |
+                         |                   |            |         |
+                  +------+------+   +--------+-------+  +-+-------+ |
+                  | bias        |-->| ldo: OTA,      |  | por:    |-+
+                  | beta mult.  |-->| follower, pass |  | rail and|
+                  +-------------+   | 200 pF         |  | vout    |
+                                    +-------+--------+  +----+----+
+                                            | vout 1.2 V     | por_n
+                                            +--> always-on load (released while por_n is high)
+
+2. Pins
+=======
+
+The top cell leprect has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Pin
+     - Type
+     - Function
+   * - rfp, rfn
+     - RF input
+     - Differential RF from the L-match, AC-coupled into the rectifier
+   * - vref
+     - input
+     - 0.6 V reference through its 10 kohm source resistance; draws no DC current
+   * - vrect
+     - supply
+     - Rectified rail with its 100 pF storage; feeds every block
+   * - vout
+     - output
+     - Regulated 1.2 V for the always-on domain, 200 pF on chip
+   * - por_n
+     - output
+     - High (at vout) when the load may run; low in reset. Drives the load switch
+   * - vss
+     - ground
+     - Substrate and return
+
+3. Operating conditions
+=======================
+
+The figures of this datasheet hold under the conditions below. The three
+sign-off corners combine process, supply and temperature as given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - Value
+     - Note
+   * - Available RF power
+     - 0 to +6 dBm
+     - at 2.4 GHz, from a 100 ohm differential source; -3 dBm is a stretch row
+   * - Load on vout
+     - 100 uA
+     - switched by por_n; 11 kohm in the whole-circuit benches
+   * - Reference
+     - 0.6 V through 10 kohm
+     - shared with the limiter and the POR
+   * - Corner tt
+     - tt, 1.45 V, 27 C
+     - nominal resistors and capacitors
+   * - Corner slow
+     - ss, 1.45 V, -20 C
+     - high resistors and capacitors
+   * - Corner fast
+     - ff, 1.95 V, 85 C
+     - low resistors and capacitors
+
+4. Electrical characteristics
+=============================
+
+Every row of the sign-off configurations is listed below with its limit,
+its figure at the typical corner, its worst figure over the three corners
+(and the mismatch samples, where the row has them), the margin to the limit
+and the view it was simulated on. "Extracted layout" means the drawn core
+(rectifier and limiter) from Magic's extraction with the other blocks as
+schematics; "schematic" means a bench of bias, regulator and POR alone;
+"model" means the Verilog-A model fitted in the same run. Rows whose margin
+is negative stand in signoff/pending with their attempts.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. electrical-characteristics
+   :end-before: .. model-parameters
+
+The drawn core passes DRC (Magic and KLayout) and LVS (netgen) in the same
+run. Both planted faults of leprect.toml and the layout fault of core.toml
+are caught: the POR's hysteresis resistor at a tenth of its value fails
+por_hyst, one limiter divider unit left out fails model_rail6, and the
+limiter pair's drains swapped fail LVS.
+
+5. Start-up and reset timing
+============================
+
+The POR holds por_n low until the rail passes its rising threshold and
+vout is above its own threshold, and resets only when the rail falls below
+its falling threshold, so a sag of vout under load does not drop por_n. The
+table gives the timing figures of run H at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Release and regulation after RF on, chain, 0 dBm (us)
+     - 0.173
+     - 0.549
+     - 0.319
+     - extracted layout
+   * - POR rising threshold (V)
+     - 1.429
+     - 1.428
+     - 1.433
+     - schematic
+   * - POR hysteresis (mV)
+     - 54.8
+     - 55.4
+     - 53.6
+     - schematic
+   * - vout when por_n releases, 0 dBm cold start from 0 V (V)
+     - 1.427
+     - no release in 4 us
+     - 1.421
+     - extracted layout
+   * - Lowest vout on a 0.5 V/us rail fall until por_n falls (V)
+     - 1.183
+     - 1.167
+     - 1.198
+     - schematic
+
+The regulator does not yet hold vout in its window through a cold start
+from 0 V: the OTA turns the pass on late and vout overshoots before the
+loop closes, so por_n releases on the overshoot (1.42 to 1.43 V), and at
+slow the regulator has not started within the 4 us bench. Three attempts at
+a fix are recorded in doc/attempts. A start from a charged output, as in
+the chain, releases and regulates at every corner.
+
+.. image:: ../plots/chain_startup.png
+   :width: 480
+
+The plot shows the chain at typical from the main job (`make`): the rail,
+vout, por_n and the load current after RF on.
+
+.. image:: ../plots/por_thresholds.png
+   :width: 420
+
+The POR's release and reset on a 3 mV/us rail ramp, from the model bench's
+POR runs (schematic, records R1).
+
+6. Quiescent current
+====================
+
+The rail draws the quiescent current below at 1.45 V with no load, besides
+the rectifier's own leakage. The total is row iq; the split comes from the
+model bench's runs at typical (records R1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Block
+     - Current (uA)
+     - Source
+   * - Bias, regulator (with its 2.4 Mohm divider) and POR
+     - 8.00
+     - model bench, DC run of the schematics
+   * - Limiter and its divider
+     - 0.81
+     - model bench, the clamp fitted to the DC sweep of the extracted core
+   * - Total, row iq
+     - 8.90
+     - run H, iq bench
+
+7. Regulation
+=============
+
+vout falls with load because the OTA's gain is set to about 15 by its
+balance resistor, so that the systematic offset vanishes at 100 uA. The
+table gives vout of the regulator's schematic on a 1.45 V rail (records R1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Load (uA)
+     - tt (V)
+     - slow (V)
+     - fast (V)
+   * - 0
+     - 1.2390
+     - 1.2377
+     - 1.2674
+   * - 10
+     - 1.2183
+     - 1.2129
+     - 1.2345
+   * - 100
+     - 1.1969
+     - 1.1888
+     - 1.2107
+   * - 200
+     - 1.1898
+     - 1.1806
+     - 1.2028
+
+With no load at the fast corner vout rests above the window (1.267 V), and
+the load is never off once por_n is high, so this sets no row; the window
+holds from 10 uA up.
+
+.. image:: ../plots/vout_load.png
+   :width: 420
+
+8. Input power
+==============
+
+PCE into a held 1.45 V rail comes from the rectifier table that the model
+bench takes from held-rail RF runs of the extracted core; the rail and vout
+come from the model fitted at each corner, with 12 kohm on vout (100 uA at
+1.2 V). Both are from records R1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Power (dBm)
+     - PCE tt (%)
+     - PCE slow (%)
+     - PCE fast (%)
+     - rail tt (V)
+     - rail fast (V)
+     - vout tt (V)
+     - vout slow (V)
+   * - -6
+     - 28.6
+     - 18.4
+     - 33.1
+     - 0.771
+     - 0.970
+     - 0.768
+     - 0.544
+   * - -3
+     - 45.4
+     - 39.1
+     - 48.7
+     - 1.699
+     - 1.719
+     - 1.197
+     - 1.189
+   * - 0
+     - 48.2
+     - 44.8
+     - 50.1
+     - 1.707
+     - 1.728
+     - 1.197
+     - 1.189
+   * - +3
+     - 43.8
+     - 42.0
+     - 44.7
+     - 1.719
+     - 1.740
+     - 1.197
+     - 1.189
+   * - +6
+     - 36.6
+     - 35.7
+     - 37.1
+     - 1.736
+     - 1.759
+     - 1.197
+     - 1.189
+
+On the model, vout enters its window at -4.25 dBm (tt), -3.75 dBm (slow)
+and -4.75 dBm (fast). PCE at 0 dBm from the pce bench of run H, on the
+transistors with a 1 ps step, is given in section 4.
+
+.. image:: ../plots/pce_power.png
+   :width: 420
+
+.. image:: ../plots/model_power_sweep.png
+   :width: 420
+
+9. Layout
+=========
+
+The core (rectifier and limiter) is drawn by layout/core.py with devices
+from Magic's sky130 generators. It measures 259.3 x 332.4 um with 84 device
+cells. Each cross-coupled pair is interdigitated with dummies, rfp and rfn
+are mirror images of equal length, the stage-2 nfets sit in an isolated
+p-well over deep n-well tied to vmid, the limiter's pair and mirror are
+common-centroid, the divider units stand in one row with dummy ends, and
+the tap wire is short and out from under the storage array. The bias,
+regulator and POR are not drawn and are simulated as schematics with wire
+estimates; the L-match is a bench component.
+
+.. image:: ../plots/core_layout.png
+   :width: 420
+
+Gate resistance is not extracted. An estimate added to every rectifier
+device costs 0.34 point of PCE at typical (`make gate-resistance`, README
+section 5.5).
+
+10. Model
+=========
+
+The Verilog-A model (model/core.va, model/ldo.va, model/por.va, compiled by
+OpenVAF) is continuous-time. The core is a table of the rectifier's rail
+current at 0.6, 1.1 and 1.5 V for -6, -3, 0, +3 and +6 dBm, quadratic in
+the rail and a Hermite cubic in the RF amplitude, less the limiter's draw,
+a divider conductance plus a softplus clamp fitted to a DC sweep. Under RF
+the limiter settles 75 to 120 mV above its DC knee, so the knee is lifted
+by dv_rf with RF present, set from a free-rail transistor run at +6 dBm;
+the agreement row compares the model with a free-rail run at 0 dBm, which
+the fit does not use. The regulator is a
+transconductance from the output error to the pass current, limited by the
+pass's on-resistance and never negative, with the rail's quiescent draw.
+The POR is two bistable nodes with continuous hysteresis, one for the rail
+comparator and one for the set-reset cell. The model bench fits every
+parameter at each corner from transistor runs made in the same run, on the
+extracted core.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. model-parameters
+   :end-before: .. model-figures
+
+The figures of the model and its agreement with the transistors follow.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. model-figures
+
+The records below run on the model fitted at each corner (records R1,
+`make model-records`). The RF is lost for 100 us at 20 us with 100 uA
+behind por_n.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Event
+     - tt
+     - slow
+     - fast
+   * - First release (us), vout (V)
+     - 0.988, 1.223
+     - 1.078, 1.183
+     - 0.932, 1.236
+   * - Reset after the RF is lost (us), rail (V)
+     - 20.297, 1.299
+     - 20.302, 1.300
+     - 20.291, 1.301
+   * - Second release after the RF returns (us), vout (V)
+     - 120.507, 1.224
+     - 120.528, 1.189
+     - 120.489, 1.237
+
+.. image:: ../plots/model_rf_fade.png
+   :width: 420
+
+The model has no limiter dynamics, so its highest rail in a cold start is
+the clamp level (1.710 to 1.759 V at +6 dBm), while the transistors' rail
+overshoots to 1.94 V before the limiter settles (row vrail_max). It has no
+RF ripple and no noise.
+
+11. Noise
+=========
+
+No noise figure is given. ngspice has no periodic noise analysis, the
+output is a DC supply for the always-on domain, and no row of the
+specification asks for one.
+
+12. Runs behind the figures
+===========================
+
+Run H is `bash .ci/run` on a clean clone of the final code with an empty
+HOME, which runs pytest and `signoff run` on signoff/leprect.toml and
+signoff/core.toml. Records R1 is `make model-records` on the same design,
+which fits the model at each corner and runs the records on it, and writes
+the plots of sections 5 to 8 and 10. The chain plot comes from the main job
+(`make`).

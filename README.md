@@ -31,21 +31,21 @@ over the corners, start-up and reset timing, the quiescent budget, the layout an
 ## 1 Results
 
 The table gives every row as the last whole sign-off run measured it: `bash .ci/run` on a clean
-clone with an empty HOME (run D), which drew and extracted the core and ran `signoff run` on
+clone with an empty HOME (run H), which drew and extracted the core and ran `signoff run` on
 `signoff/core.toml` and `signoff/leprect.toml`. In every row of `leprect.toml` the core (rect and
 lim) is the extracted layout, as Magic extracts it with capacitance only and with each
 transistor's fingers merged into one device (`make extract`); bias, ldo and por are schematics,
 with junction areas and estimated wire loads. signoff's own table labels these rows "met on the
 schematic". The rows model_vrect, model_vout and model_rail6 come from the Verilog-A model, fitted
-in the same run at each corner to transistor runs on the extracted core (bench model). Corners are tt (27 C), slow
-(ss, -20 C, high R and C) and fast (ff, 85 C, low R and C). Only SIGNOFF PASS is signed off:
+in the same run at each corner to transistor runs on the extracted core (bench model). Corners
+are tt (27 C), slow (ss, -20 C, high R and C) and fast (ff, 85 C, low R and C). Only SIGNOFF PASS is signed off:
 `core.toml` ends SIGNOFF PASS, and `leprect.toml` ends SIGNOFF OPEN, with the rows marked missed
-standing in `signoff/pending` with their reasons. The last five rows are the project's own.
+standing in `signoff/pending` with their reasons. The last seven rows are the project's own.
 
 | Row | Limit | tt | slow | fast | Status |
 |-----|-------|----|------|------|--------|
-| start_tt, release and regulation after RF on (us) | <= 1.5 | 0.172 | | | met |
-| start (us) | <= 1.5 | 0.172 | 0.546 | 0.318 | met |
+| start_tt, release and regulation after RF on (us) | <= 1.5 | 0.173 | | | met |
+| start (us) | <= 1.5 | 0.173 | 0.549 | 0.319 | met |
 | pce at 0 dBm into 1.45 V (%) | >= 18 | 48.58 | 45.32 | 49.91 | met |
 | vrail_max at +6 dBm, no load, both events (V) | <= 1.95 | 1.934 | 1.941 | 1.923 | met |
 | lim_pm, 10 uA to 2 mA (deg) | >= 50 | 59.7 to 96.6 | 64.8 to 99.9 | 61.7 to 93.3 | met |
@@ -54,21 +54,23 @@ standing in `signoff/pending` with their reasons. The last five rows are the pro
 | undershoot, 10 to 100 uA step (mV) | <= 200 | 108.7 | 130.4 | 101.1 | met |
 | ldo_pm at 0 / 100 uA (deg) | >= 50 | 57.5 / 63.1 | 71.3 / 67.2 | 100.3 / 56.5 | met |
 | por_release (V) | 1.35 to 1.45 | 1.429 | 1.428 | 1.433 | met |
-| por_hyst (mV) | >= 50 | 55.1 | 55.6 | 54.0 | met |
+| por_hyst (mV) | >= 50 | 54.8 | 55.4 | 53.6 | met |
 | por_release_mismatch, 20 samples a corner (V) | 1.35 to 1.45 | 1.421 to 1.438 | 1.420 to 1.437 | 1.426 to 1.441 | met |
-| por_hyst_mismatch, 20 samples a corner (mV) | >= 50 | 54.8 to 56.0 | 55.3 to 56.5 | 53.7 to 54.9 | met |
+| por_hyst_mismatch, 20 samples a corner (mV) | >= 50 | 54.4 to 55.7 | 54.6 to 56.2 | 53.5 to 54.8 | met |
 | bias_start, reference after a 1 us ramp (uA) | >= 0.1 | 0.250 | 0.195 | 0.365 | met |
 | iq at 1.45 V (uA) | <= 12 | 8.90 | | | met |
-| model_vrect (%) | <= 5 | | | | not built, pending |
+| model_vrect, model against transistors, rail at 0 dBm and 100 uA (%) | <= 5 | 0.21 | 0.04 | 0.50 | met (model) |
 | pce_stretch (%) | >= 28 | 48.58 | | | met (stretch) |
 | vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.197 | | | met (stretch) |
 | vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.427 | no release in 4 us | 1.421 | **missed** after four recorded attempts (doc/attempts/ldo_startup_*.md), pending |
-| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.258 | 1.234 | 1.336 | **missed** at tt and fast after four recorded attempts, pending |
+| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.258 | 1.235 | 1.336 | **missed** at tt and fast after four recorded attempts, pending |
 | vout_10ua, vout at 10 uA before the load step (V) | 1.152 to 1.248 | 1.220 | 1.215 | 1.240 | met |
 | brownout, lowest vout on a 0.5 V/us fall until por_n falls (V) | >= 1.152 | 1.183 | 1.167 | 1.198 | met |
+| model_vout, model's vout 9 to 10 us into its 0 dBm cold start (V) | 1.152 to 1.248 | 1.197 | 1.189 | 1.210 | met (model) |
+| model_rail6, model's highest rail in its +6 dBm cold start (V) | <= 1.95 | 1.735 | 1.710 | 1.759 | met (model) |
 
 The drawn core's own configuration gives the figures below, on Magic's extracted netlist of the
-core alone, in run D.
+core alone, in run H.
 
 | Check or row | Limit | tt | slow | fast | Status |
 |--------------|-------|----|------|------|--------|
@@ -81,8 +83,9 @@ core alone, in run D.
 The circuit faults of `leprect.toml` are both caught: the POR's hysteresis resistor at a tenth of
 its value fails row por_hyst, and one unit left out of the limiter's divider, in the schematic and
 the layout alike, fails row model_rail6 (the model's +6 dBm rail), while model_vrect still passes
-on the refitted model. The chain's start-up and the 0 dBm cold start at tt from run D are
-plotted in `plots/chain_startup.png` and `plots/cold_start_tt.png`, and the layout in
+on the refitted model. The chain's start-up at tt, from the main job (`make`) on the present
+design, is plotted in `plots/chain_startup.png`, the 0 dBm cold start at tt from run D in
+`plots/cold_start_tt.png` (the cold-start figures of run H are the same), and the layout in
 `plots/core_layout.png`.
 
 ## 2 Set-up and use
@@ -136,25 +139,27 @@ The design review's findings, their fixes and their coverage are in `doc/design_
 ### 4.1 Runs on the present design
 
 The runs below cover the findings of the review of the layout, start-up and model plan (DR12 to
-DR17) and repeat two of the first review's runs on the extracted core. "Run D" is the clean-clone
+DR17) and repeat two of the first review's runs on the extracted core. "Run H" is the clean-clone
 CI run of section 1.
 
 | Finding | Figure | tt | slow | fast | Run |
 |---------|--------|----|------|------|-----|
-| DR12 | vout at the POR release, 0 dBm cold start from 0 V (V) | 1.427 | no release in 4 us | 1.421 | run D, cold_start (row vout_release) |
-| DR12 | highest vout in the 0 dBm chain (V) | 1.258 | 1.234 | 1.336 | run D, chain (row vout_peak) |
+| DR12 | vout at the POR release, 0 dBm cold start from 0 V (V) | 1.427 | no release in 4 us | 1.421 | run H, cold_start (row vout_release) |
+| DR12 | highest vout in the 0 dBm chain (V) | 1.258 | 1.235 | 1.336 | run H, chain (row vout_peak) |
 | DR12 | highest vout in the chain at +3 / +6 dBm (V) | 1.265 / 1.273 | 1.241 / 1.243 | 1.342 / 1.363 | `make range` |
-| DR12 | ldo_pm at 0 / 100 uA with the lag capacitor on the rail (deg) | 57.5 / 63.1 | 71.3 / 67.2 | 100.3 / 56.5 | run D, ldo_loop |
-| DR4 A, DR12 | highest shunt current below a 1.5 V rail, 0 dBm cold start (uA) | 416 | 401 | 338 | run D, cold_start (doc/failures.rst 2.16) |
-| DR4 | highest rail in the 0 dBm cold start (V) | 1.662 | 1.660 | 1.688 | run D, cold_start |
-| DR4 | rail at which the bias reference passes 0.1 uA, cold start (V) | 1.549 | 1.604 | 1.440 | run D, cold_start |
+| DR12 | ldo_pm at 0 / 100 uA with the lag capacitor on the rail (deg) | 57.5 / 63.1 | 71.3 / 67.2 | 100.3 / 56.5 | run H, ldo_loop |
+| DR4 A, DR12 | highest shunt current below a 1.5 V rail, 0 dBm cold start (uA) | 416 | 402 | 337 | run H, cold_start (doc/failures.rst 2.16) |
+| DR4 | highest rail in the 0 dBm cold start (V) | 1.662 | 1.660 | 1.688 | run H, cold_start |
+| DR4 | rail at which the bias reference passes 0.1 uA, cold start (V) | 1.549 | 1.604 | 1.440 | run H, cold_start |
 | DR4 C | shunt current / shunt gate at a 1.45 V rail (uA / mV) | | | 0.00015 / 0.32 | `make dr-lim-leak` on the extracted core |
-| DR13 | lim_pm at 10 uA, shunt current from the core's vrect pin (deg) | 59.7 | 64.8 | 61.7 | run D, lim_loop |
+| DR13 | lim_pm at 10 uA, shunt current from the core's vrect pin (deg) | 59.7 | 64.8 | 61.7 | run H, lim_loop |
 | DR13 | idle draw of the core at 1.45 V, subtracted in lim_loop (uA) | | 0.44 | | `signoff sim` lim_loop at slow, Magic's extracted core before the merge |
-| DR14 | LVS of the core with no well diodes | match | | | run D, `signoff/core.toml` |
-| DR16 | CPU time of run D (s) | 8,850 | | | run D (section 6) |
+| DR14 | LVS of the core with no well diodes | match | | | run H, `signoff/core.toml` |
+| DR15 | model against transistors, rail at 0 dBm and 100 uA (%) | 0.21 | 0.04 | 0.50 | run H, model (row model_vrect) |
+| DR15 | model's highest rail in its +6 dBm cold start (V) | 1.735 | 1.710 | 1.759 | run H, model (row model_rail6) |
+| DR16 | CPU time of run H (s) | 8,862 | | | run H (section 6) |
 | DR17 | rail when por_n falls at 0.5 V/us, 100 uA (V) | 1.339 | 1.339 | 1.345 | `make brownout` |
-| DR17 | lowest vout until por_n falls, 0.5 V/us (V) | 1.183 | 1.167 | 1.198 | run D, brownout (row brownout) |
+| DR17 | lowest vout until por_n falls, 0.5 V/us (V) | 1.183 | 1.167 | 1.198 | run H, brownout (row brownout) |
 
 ### 4.2 Runs of the first cut
 
@@ -296,28 +301,33 @@ estimate costs 0.34 point.
 
 ## 6 CI time
 
-Run D (`bash .ci/run` on a clean clone with an empty HOME, on this machine's 8 cores) took
-1,723 s of wall time and 8,850 s of CPU (8,799 s user and 51 s system), pytest, the layout, the
-extraction and both configurations included. The +6 dBm cold starts of `make range` ran beside its
-last 12 minutes, which lengthens the CPU time of the cold starts it ran then. The CPU time of each
-bench in run D, taken as the sum of its runs' wall times (one ngspice thread a run), is given
-below. A second clean-clone run on the final commit (run E, with nothing else running) took
-1,732 s of wall time and 9,404 s of CPU with the same verdicts and figures, so the CPU time
-varies by several per cent from run to run on this machine and the margin to 10,000 s is thin.
+Run H (`bash .ci/run` on a clean clone of the final code with an empty HOME, on this machine's
+8 cores, with nothing else running) took 1,693 s of wall time and 8,862 s of CPU (8,799 s user
+and 64 s system), pytest, the layout, the extraction and both configurations included. The CPU
+time of each bench in run H, taken as the sum of its runs' wall times (one ngspice thread a run),
+is given below. Runs F and G, on earlier commits of this work, took 9,384 and 9,497 s (their
+divider fault stopped on a held-load run that had not settled, which the model bench now makes
+once more at three times the length); the CPU time varies by several per cent from run to run
+on this machine, so the margin to 10,000 s is about 5 to 11 %. Against run D, the por bench takes 250 ns
+steps and the clamp bench 25 ps steps, which pays for most of the model bench and its fault.
 
 | Bench | Runs | CPU (s) | Each (s) |
 |-------|------|---------|----------|
-| chain | 24 | 4,656 | 194 |
-| cold_start | 3 | 2,465 | 822 |
-| clamp | 3 | 707 | 236 |
-| por | 63 | 606 | 10 |
-| pce_core (core.toml) | 3 | 216 | 72 |
-| pce | 3 | 140 | 47 |
-| brownout | 3 | 53 | 18 |
+| chain | 24 | 4,769 | 199 |
+| cold_start | 3 | 1,799 | 600 |
+| clamp | 3 | 619 | 206 |
+| model | 3 | 302 | 101 |
+| model, under the divider fault | 3 | 344 | 115 |
+| pce_core (core.toml) | 3 | 277 | 92 |
+| por | 63 | 274 | 4 |
+| pce | 3 | 173 | 58 |
+| brownout | 3 | 52 | 17 |
 | ldo_step | 3 | 27 | 9 |
-| lim_loop | 12 | 15 | 1 |
+| lim_loop | 12 | 14 | 1 |
+| por, under the hysteresis fault | 3 | 13 | 4 |
 | ldo_loop | 6 | 6 | 1 |
-| iq, bias_start | 4 | 8 | 2 |
+| iq, bias_start | 4 | 6 | 2 |
 
-DRC took 66 s, LVS 11 s, extraction 10 s and the two planted faults 30 s. On two cores the same
-work would take about 75 minutes of the 120 that CI allows.
+DRC took 77 s, LVS 10 s and extraction 10 s; the faults took 180 s of wall time, the divider
+fault's rebuild of the layout and extraction included. On two cores the same work would take
+about 74 minutes of the 120 that CI allows.
