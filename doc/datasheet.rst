@@ -353,7 +353,7 @@ pass's on-resistance and never negative, with the rail's quiescent draw.
 The POR is two bistable nodes with continuous hysteresis, one for the rail
 comparator and one for the set-reset cell. The model bench fits every
 parameter at each corner from transistor runs made in the same run, on the
-extracted core.
+extracted core and the schematics of bias, regulator and POR.
 
 .. include:: datasheet_tables.rst
    :start-after: .. model-parameters
@@ -394,7 +394,8 @@ behind por_n.
 
 The model has no limiter dynamics, so its highest rail in a cold start is
 the clamp level (1.710 to 1.759 V at +6 dBm), while the transistors' rail
-overshoots to 1.94 V before the limiter settles (row vrail_max). It has no
+overshoots to as much as 1.94 V at +6 dBm before the limiter settles (row
+vrail_max). It has no
 RF ripple and no noise.
 
 11. Noise
