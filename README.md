@@ -308,7 +308,9 @@ time of each bench in run H, taken as the sum of its runs' wall times (one ngspi
 is given below. Runs F and G, on earlier commits of this work, took 9,384 and 9,497 s (their
 divider fault stopped on a held-load run that had not settled, which the model bench now makes
 once more at three times the length); the CPU time varies by several per cent from run to run
-on this machine, so the margin to 10,000 s is about 5 to 11 %. Against run D, the por bench takes 250 ns
+on this machine, so the margin to 10,000 s is about 5 to 11 %. Run I, a clean-clone run of the
+commit that adds the datasheet, took 1,847 s of wall time and 9,480 s of CPU, with the same
+verdicts and figures as run H. Against run D, the por bench takes 250 ns
 steps and the clamp bench 25 ps steps, which pays for most of the model bench and its fault.
 
 | Bench | Runs | CPU (s) | Each (s) |
