@@ -194,8 +194,8 @@ xcore rfp rfn vrect vref ibl 0 core"""
     return table["v-sweep"], table["idraw"]
 
 
-def rf_point(folder, header, netlist, prf_dbm, vhold):
-    stop = RF_SETTLE + RF_CYCLES / FREQ
+def rf_front(prf_dbm, rail, netlist):
+    """Body of a deck of the match and core at prf_dbm, with the rail's own lines after it."""
     body = f""".include match.spice
 .include rf_source.spice
 venv env 0 pwl(0 0 1n 1)
@@ -205,10 +205,15 @@ vrefs vrefs 0 {VREF_V}
 rref vrefs vref 10k
 ibl vrect ibl {IBL_A}
 xcore rfp rfn vrect vref ibl 0 core
-vhold vrect 0 {vhold}
+{rail}"""
+    return inner_names(body, netlist)
+
+
+def rf_point(folder, header, netlist, prf_dbm, vhold):
+    stop = RF_SETTLE + RF_CYCLES / FREQ
+    body = rf_front(prf_dbm, f"""vhold vrect 0 {vhold}
 .ic v(xcore.xrect_vmid)={vhold / 2} v(xcore.xrect_in1p)={vhold / 4} v(xcore.xrect_in1n)={vhold / 4}
-+ v(xcore.xrect_in2p)={3 * vhold / 4} v(xcore.xrect_in2n)={3 * vhold / 4}"""
-    body = inner_names(body, netlist)
++ v(xcore.xrect_in2p)={3 * vhold / 4} v(xcore.xrect_in2n)={3 * vhold / 4}""", netlist)
     name = f"rf_{prf_dbm:+d}dbm_{vhold:.1f}v"
     control = f"tran {RF_STEP} {stop} 0 {RF_STEP}\nlet irail = i(vhold)\nwrdata rf.txt irail"
     table = run(folder, name, transistor_deck(f"match and core at {prf_dbm} dBm, rail held", header, netlist,
@@ -221,20 +226,10 @@ def held_load(folder, name, header, netlist, sink, start, prf_dbm, stop=HOLD_STO
 
     A run that has not settled is made once more, three times as long, and
     fails if it has still not settled."""
-    body = f""".include match.spice
-.include rf_source.spice
-venv env 0 pwl(0 0 1n 1)
-xsrc sp sn env 0 rf_source prf_dbm={prf_dbm} freq={FREQ}
-xmatch sp sn rfp rfn match
-vrefs vrefs 0 {VREF_V}
-rref vrefs vref 10k
-ibl vrect ibl {IBL_A}
-xcore rfp rfn vrect vref ibl 0 core
-isink vrect 0 {sink}
+    body = rf_front(prf_dbm, f"""isink vrect 0 {sink}
 .ic v(vrect)={start:.4f} v(xcore.xrect_vmid)={start / 2:.4f}
 + v(xcore.xrect_in1p)={start / 4:.4f} v(xcore.xrect_in1n)={start / 4:.4f}
-+ v(xcore.xrect_in2p)={3 * start / 4:.4f} v(xcore.xrect_in2n)={3 * start / 4:.4f}"""
-    body = inner_names(body, netlist)
++ v(xcore.xrect_in2p)={3 * start / 4:.4f} v(xcore.xrect_in2n)={3 * start / 4:.4f}""", netlist)
     control = f"tran {HOLD_STEP} {stop} 0 {HOLD_STEP}\nwrdata hold.txt v(vrect)"
     table = run(folder, name, transistor_deck(f"match and core at {prf_dbm} dBm, rail loaded", header, netlist,
                                               body, control), "hold.txt")
