@@ -32,18 +32,26 @@ xpp ibp pb vrect vrect sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 
 
 * ---------------------------------------------------------------- start-up
 
-* While the loop carries no current, the leakage of xmleak outweighs the
-* 1/8 copy in xmsense, so sx sits low and xmkick feeds the reference diode.
-* Once the loop runs, xmsense lifts sx to the rail and xmkick is cut off.
-xmkick  nb sx  vrect vrect sky130_fd_pr__pfet_01v8     w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ injector, 0.3 to 3 uA over corners
-xmsense sx pb  vrect vrect sky130_fd_pr__pfet_01v8     w=2    l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1/8 copy, about 30 nA when running
-xmleak  sx vss vss   vss   sky130_fd_pr__nfet_01v8_lvt w=20   l=2 ad=5.8  as=5.8  pd=40.6 ps=40.6   $ off, 4x the leakage that xmsense copies
-xcsx    sx vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                  $ 50 fF holds sx low while the rail ramps
+* While the loop is off, the pull-up holds sy high and xmkick draws the mirror
+* gate down. Once the loop runs, xmsense sinks up to twice the reference and
+* holds sy within a few mV of vss. Losing the reference thus re-arms the kick
+* whatever sy held before. xcsy lifts sy with a rising rail, which kicks a
+* fast return before the long pull-up has charged sy.
+xmkick  pb  sy  vss vss     sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2  ad=0.12  as=0.12  pd=1.42 ps=1.42  $ 1.8 to 3 uA at its peak, no more than the former injector
+xmsense sy  nb  vss vss     sky130_fd_pr__nfet_01v8_lvt w=20   l=2  ad=5.8   as=5.8   pd=40.6 ps=40.6  $ 2x copy, 2.8 times the pull-up at 1.95 V, ff
+xmup1   up1 vss vrect vrect sky130_fd_pr__pfet_01v8_hvt w=0.5  l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 3 x 20 um, about 55 nA at 1.45 V, tt
+xmup2   up2 vss up1   vrect sky130_fd_pr__pfet_01v8_hvt w=0.5  l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pull-up segment
+xmup3   sy  vss up2   vrect sky130_fd_pr__pfet_01v8_hvt w=0.5  l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pull-up segment
+xcsy    sy  vrect sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                    $ 50 fF, about twice the load of sy with the loop off
+
+* The pull-up is 0.5 um wide because at 0.42 um the ss model of this bin has
+* a negative pclm, which ngspice's model check rejects.
 
 * ---------------------------------------------------------------- wiring
 
 cwpb  pb  vss 8f  $ wire estimate, removed when drawn
 cwnb  nb  vss 4f  $ wire estimate, removed when drawn
+cwsy  sy  vss 2f  $ wire estimate, removed when drawn
 cwibl ibl vss 10f $ wire estimate, removed when drawn
 cwibo ibo vss 10f $ wire estimate, removed when drawn
 cwibp ibp vss 10f $ wire estimate, removed when drawn
