@@ -13,7 +13,7 @@ RUNS    := build/runs
 CORNERS := tt slow fast
 JOBS    ?= 3
 
-.PHONY: all deps chain gds extract model test pytest signoff tables match range stress brownout crossings gate-resistance model-records \
+.PHONY: all deps chain gds extract model test pytest signoff tables match range stress brownout rf-gap crossings gate-resistance model-records \
         dr dr-ldo-dc dr-ldo-loop dr-cold-start dr-lim-leak dr-ldo-step dr-chain-t0 dr-timing clean
 
 # ---------------------------------------------------------------- main job
@@ -117,6 +117,15 @@ brownout: extract
 	  $(SIM) brownout --corner $$corner --at slope=5e5,1e3 -j 2 --out $(OUT)/brownout_$$corner > $(RUNS)/brownout_$$corner.log & pids="$$pids $$!"; \
 	done; for pid in $$pids; do wait $$pid || exit 1; done
 	cat $(RUNS)/brownout_*.log
+
+# The chain's start at 0 dBm and 100 uA, then the RF lost for 5 us and back,
+# at each corner.
+rf-gap: extract
+	mkdir -p $(RUNS)
+	pids=""; for corner in $(CORNERS); do \
+	  $(SIM) rf_gap --corner $$corner --out $(OUT)/rf_gap_$$corner > $(RUNS)/rf_gap_$$corner.log & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || exit 1; done
+	cat $(RUNS)/rf_gap_*.log
 
 # Device voltages in rect and lim during the +6 dBm start of the clamp bench.
 stress: extract

@@ -1,14 +1,15 @@
 # ==============================================================================
 # chain.py    Release and regulation figures of the whole-chain bench
 # ==============================================================================
-"""Reads the chain bench's waveforms and prints t_ready_us and vout_v.
+"""Reads the chain bench's waveforms and prints t_ready_us, vout_v and vout_min_v.
 
 Usage: python3 -m leprect.chain [WAVE_FILE]   (default $SIGNOFF_DIR/chain.txt)
 
-Both figures are withheld, with the reason printed, where the run does not
+The figures are withheld, with the reason printed, where the run does not
 show a real release: the POR must be in reset and the bias conducting at
 t = 0, and once por_n rises it must stay high to the end of the run, with
-the load drawing at least 100 uA whenever vout is inside its window. The
+the load drawing at least 100 uA whenever vout is inside its window.
+vout_min_v is the lowest vout from the release to the end of the run. The
 highest vout and rail of the whole run are printed beside them.
 """
 
@@ -75,7 +76,7 @@ def figures(table):
         at = start + int(short[0])
         raise Withheld(f"the load draws {abs(load[at]) * 1e6:.1f} uA with vout at {vout[at]:.3f} V, "
                        f"inside its window, at {time[at] * 1e6:.3f} us")
-    found = {"vout_v": waves.mean(time, vout, time[-1] - WINDOW, time[-1])}
+    found = {"vout_v": waves.mean(time, vout, time[-1] - WINDOW, time[-1]), "vout_min_v": float(vout[release:].min())}
     ready = _held_from(high & inside & drawing)
     if ready is not None:
         found["t_ready_us"] = (time[ready] - rf_on) * 1e6

@@ -184,3 +184,61 @@ def test_time_running_backwards_fails(tmp_path):
     write(path, table)
     with pytest.raises(waves.WaveError):
         waves.read(path)
+
+
+# ---------------------------------------------------------------- lowest vout after the release
+
+def test_lowest_vout_after_release_is_read():
+    table = run()
+    table["v(vout)"][1000] = 0.97
+    assert chain.figures(table)["vout_min_v"] == pytest.approx(0.97, abs=1e-9)
+
+
+def test_lowest_vout_starts_at_the_release_sample():
+    table = run(release=300e-9)
+    table["v(vout)"][100] = 0.70
+    table["v(vout)"][299] = 0.80
+    table["v(vout)"][300] = 1.03
+    assert chain.figures(table)["vout_min_v"] == pytest.approx(1.03, abs=1e-9)
+
+
+def test_lowest_vout_takes_the_deeper_dip_in_either_order():
+    for early, late in ((1.02, 0.98), (0.98, 1.02)):
+        table = run()
+        table["v(vout)"][600] = early
+        table["v(vout)"][1400] = late
+        assert chain.figures(table)["vout_min_v"] == pytest.approx(0.98, abs=1e-9)
+
+
+def test_lowest_vout_is_kept_when_ready_is_withheld(tmp_path, capsys):
+    path = tmp_path / "chain.txt"
+    write(path, run(vout_end=1.26))
+    chain.main(["chain", str(path)])
+    printed = capsys.readouterr().out
+    assert "vout_min_v = 1.1\n" in printed and "t_ready_us =" not in printed
+
+
+def test_lowest_vout_is_withheld_without_a_real_release(tmp_path, capsys):
+    path = tmp_path / "chain.txt"
+    write(path, run(fall=1.2e-6))
+    chain.main(["chain", str(path)])
+    printed = capsys.readouterr().out
+    assert "chain figures withheld: por_n falls again" in printed and "vout_min_v" not in printed
+
+
+def test_missing_or_garbled_vout_fails(tmp_path):
+    table = run()
+    del table["v(vout)"]
+    path = tmp_path / "missing.txt"
+    write(path, table)
+    with pytest.raises(waves.WaveError):
+        chain.main(["chain", str(path)])
+    path = tmp_path / "garbled.txt"
+    write(path, run())
+    lines = path.read_text().split("\n")
+    words = lines[1000].split()
+    words[1] = "1.2.0"
+    lines[1000] = " ".join(words)
+    path.write_text("\n".join(lines))
+    with pytest.raises(waves.WaveError):
+        chain.main(["chain", str(path)])
