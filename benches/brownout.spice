@@ -11,11 +11,11 @@
 .param vlow=1.30
 .param vhigh=1.60
 .param vend=1.20
-.param slope=0.5e6
+.param slope=1.1e6
 
 * The rail rests at vlow while the bias starts and vout charges, then rises
 * to vhigh at 30 mV/us, so the load is released with vout regulated. After
-* a rest it falls to vend at slope (V/s), 0.5 V/us for the RF lost at
+* a rest it falls to vend at slope (V/s), 1.1 V/us for the RF lost at
 * 100 uA. The time step is at most 20 ns and never lets the rail move more
 * than 5 mV.
 .param tup=70u
