@@ -110,11 +110,11 @@ model-records: extract model
 	cp build/records/sweep_tt.png plots/model_power_sweep.png
 	cp build/records/fade_tt.png plots/model_rf_fade.png
 
-# The rail falling at 100 uA, at 0.5 V/us and at 1 mV/us, at each corner.
+# The rail falling at 100 uA, at 1.1 V/us and at 1 mV/us, at each corner.
 brownout: extract
 	mkdir -p $(RUNS)
 	pids=""; for corner in $(CORNERS); do \
-	  $(SIM) brownout --corner $$corner --at slope=5e5,1e3 -j 2 --out $(OUT)/brownout_$$corner > $(RUNS)/brownout_$$corner.log & pids="$$pids $$!"; \
+	  $(SIM) brownout --corner $$corner --at slope=1.1e6,1e3 -j 2 --out $(OUT)/brownout_$$corner > $(RUNS)/brownout_$$corner.log & pids="$$pids $$!"; \
 	done; for pid in $$pids; do wait $$pid || exit 1; done
 	cat $(RUNS)/brownout_*.log
 

@@ -11,11 +11,11 @@
 .param vlow=1.30
 .param vhigh=1.60
 .param vend=1.20
-.param slope=0.5e6
+.param slope=1.1e6
 
 * The rail rests at vlow while the bias starts and vout charges, then rises
 * to vhigh at 30 mV/us, so the load is released with vout regulated. After
-* a rest it falls to vend at slope (V/s), 0.5 V/us for the RF lost at
+* a rest it falls to vend at slope (V/s), 1.1 V/us for the RF lost at
 * 100 uA. The time step is at most 20 ns and never lets the rail move more
 * than 5 mV.
 .param tup=70u
@@ -33,8 +33,8 @@ vrefs vrefs 0 {vref}
 rref  vrefs vref 10k
 
 xbias vrect ibl ibo ibp 0 bias
-xldo  vrect vref ibo vout 0 ldo
-xpor  vrect vref ibp vout por_n 0 por
+xldo  vrect vref ibo rail_low vout ramp_done 0 ldo
+xpor  vrect vref ibp vout ramp_done rail_low por_n 0 por
 
 * limiter client of the bias, its own diode
 xmlim ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08

@@ -21,7 +21,7 @@
 * uA through the follower, and a rail fed through the rectifier's output
 * resistance then settles near 1.05 V with the regulator held in dropout.
 
-.subckt ldo vrect vref ibo vout vss
+.subckt ldo vrect vref ibo rail_low vout ramp_done vss
 
 * ---------------------------------------------------------------- bias input
 
@@ -57,6 +57,16 @@ xr1  vout fb   vss sky130_fd_pr__res_xhigh_po w=0.35 l=160.5  $ 1.18 Mohm, upper
 xr2  fb   vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=163    $ 1.2 Mohm, lower
 xcf  vout fb   sky130_fd_pr__cap_mim_m3_1 w=5 l=5            $ feed-forward, cancels the tap pole
 xco  vout vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=110     $ 200 pF output capacitor
+
+* ---------------------------------------------------------------- stand-in soft-start signals
+
+* rampx starts at the rail through xcrx, as bok does in the POR, and the
+* copy of ibo pulls it down once the bias runs
+xcrx vrect rampx sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF, ramp_done rises after the POR sees the bias
+xmrx rampx ibo  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of ibo, about 80 nA
+xmrn ramp_done rampx vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum inverter
+xmrp ramp_done rampx vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum inverter, on the rail
+xmrl vss rail_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gate of 2.4 um2, the 20 fF that the regulator will hang on rail_low
 
 * ---------------------------------------------------------------- wiring
 
