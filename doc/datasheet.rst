@@ -123,10 +123,16 @@ limiter pair's drains swapped fail LVS.
 5. Start-up and reset timing
 ============================
 
-The POR holds por_n low until the rail passes its rising threshold and
-vout is above its own threshold, and resets only when the rail falls below
-its falling threshold, so a sag of vout under load does not drop por_n. The
-table gives the timing figures of run H at each corner.
+The POR holds por_n low until the rail passes its rising threshold, vout
+is above 1.175 V and the regulator's soft start is done, and resets only
+when the rail falls below its falling threshold, so a sag of vout under
+load does not drop por_n. While the POR holds its reset on the rail, the
+regulator holds its pass off and waits with its amplifier output at the
+working point of a replica. When the reset ends, the regulator ramps vout
+from its present level to 1.2 V at 0.3 to 0.9 V/us over the corners and
+eases into regulation; after a short RF gap, with vout still charged, it
+regulates at once. The table gives the timing figures of run J at each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -163,12 +169,7 @@ table gives the timing figures of run H at each corner.
      - 1.198
      - schematic
 
-The regulator does not yet hold vout in its window through a cold start
-from 0 V: the OTA turns the pass on late and vout overshoots before the
-loop closes, so por_n releases on the overshoot (1.42 to 1.43 V), and at
-slow the regulator has not started within the 4 us bench. Three attempts at
-a fix are recorded in doc/attempts. A start from a charged output, as in
-the chain, releases and regulates at every corner.
+RUN-J-START-UP-NOTE
 
 .. image:: ../plots/chain_startup.png
    :width: 480

@@ -174,6 +174,82 @@ schematic at the corner named.
    resistance spreads far more over the corners than res_xhigh_po. Not
    taken (doc/attempts/ldo_startup_4.md).
 
+2.22 Ramp in series with the vref device
+   A ramp device in series with xm2 regulates to about the lower of the
+   ramp and vref, but the NMOS pair cannot sense a ramp below about 0.45 V,
+   so the soft start covered only the last 0.1 V of fb, and the OTA output
+   still had to slew about 1 V from the rail before the pass turned on. The
+   ramp now acts on a device beside the fb device, with both inputs near
+   vref (doc/attempts/ldo_startup_5.md).
+
+2.23 Ramp sink copied from the fb side
+   With the ramp capacitor's sink a copy of the fb side, an output above
+   the ramp drew more current on that side and sped the ramp up, so the
+   target ran away and vout reached 1.34 V in the cold-start proxy at tt.
+   The sink is now a copy of the vref device, which slows the ramp while
+   vout runs ahead. A capacitor on fb instead of vout lifted vout by 50 mV,
+   because the sink current then flowed through the divider.
+
+2.24 Ramp ahead of a slewing OTA
+   While the OTA output slewed from its preset to the pass's working point
+   (about 1 us at slow), the sink kept walking the ramp, which led vout by
+   up to 0.5 V; the catch-up overshot to 1.31 V (tt) and 1.39 V (slow). A
+   diode copy of xm1x in series with the sink stops it while the OTA lags.
+
+2.25 Abrupt end of the ramp
+   With xm1x in weak inversion its handover to xm1 spanned a few tens of
+   millivolts of ss, so the ramp ended within about 0.3 us; the OTA output,
+   slewing at 0.19 V/us into the lag capacitor, could not turn the pass off
+   in time and vout reached 1.24 to 1.25 V. xm1x works in strong inversion,
+   so the handover spans about 0.15 V.
+
+2.26 Release onto a cold regulator
+   With the pass held off in reset and the OTA output preset one follower
+   Vsg under the rail, the chain's release met an OTA output 0.6 to 0.9 V
+   from its working point, and the 100 uA step pulled vout to 0.986 V (tt)
+   and 0.855 V (slow). In reset the OTA output is now tied to the replica's
+   foot, so the pass comes up near the load's current at release.
+
+2.27 Follower drain switch kicked the OTA output
+   With the follower's drain opened in reset, the drain floated up to the
+   pass gate; switched to vss at release, it kicked oa down by 0.7 V through
+   the follower's gate-drain capacitance, the pass turned fully on and vout
+   shared charge with the rail (1.36 V in the chain proxy). The switch is
+   now in the follower's source, whose kick reverses as the source settles.
+
+2.28 Pull-up copied from a starved OTA
+   At a cold start's release the OTA's fb side carried no current, so a
+   pull-up that copied it was off and the follower dragged the pass gate
+   low; the start drew over 500 uA and collapsed the rail under the POR's
+   threshold. A pull-up from the bias now carries most of the follower's
+   current, and a mirror copy adds to it as the OTA turns the pass off.
+
+2.29 Target jump at release
+   With ss always reset to vref, the first target sat 0.15 V above vout and
+   the OTA drove the warm pass hard; the rail fell under the POR's falling
+   threshold in bursts. ss is reset to vref only while vout is low, with a
+   low-Vt xm1x that balances the OTA there, and to vss once vout is charged.
+
+2.30 Replica foot lifted at no load
+   With one replica sink of 1 x ibo, the current through xrd at no load
+   exceeded it, the replica's diodes turned off and bal floated with oa, so
+   the OTA's load rose to megohms and ldo_pm fell to 37 degrees at tt, no
+   load. A second sink is switched in outside reset.
+
+2.31 Regular-Vt switch between follower and pass gate
+   At a pass gate near 0.74 V both halves of a regular-Vt transmission gate
+   were weak, and its resistance into the 3 pF pass gate put a pole near
+   crossover: ldo_pm at 100 uA fell to 44 degrees at tt. The switch is made
+   of low-Vt devices 10 um wide.
+
+2.32 Soft start drew on vref
+   With ss tied to vref in reset, the ramp's sink drew microamperes from
+   vref through its 10 kohm source; the POR's rail comparator, which shares
+   vref, flipped back into reset at a 1.42 V rail, and at fast the por bench
+   did not release. The sink is opened in reset. In the same run, oa and
+   bal drifted to 2.6 V during a long reset, a false root of the resistor
+   model; an off pfet's drain diode now bounds oa at the rail.
+
 3. Power-on reset
 =================
 
@@ -240,13 +316,52 @@ schematic at the corner named.
    high while vout is low. The start-up proxy shows the +6 dBm release
    waiting for vout (1.54 V at tt, after the regulator's overshoot).
 
+3.12 Clamp on the comparator output
+   A low-Vt pfet from the first-stage output to the tail, gate on the
+   mirror node, meant to shorten the output swing, held that output below
+   the second stage's trip at ff, 85 C (W 4, L 0.35), so the POR never
+   released; at W 1, L 1 it moved the fast release by 7 mV and made the tap
+   lead a falling rail by 25 mV. Not taken.
+
+3.13 Tail current alone
+   Doubling the rail comparator's tail moved the fast release to 1.449 V,
+   because the second stage then trips further from balance, and the
+   pair's larger gate made the tap lag a 1.1 V/us fall by 12 to 21 mV. The
+   second-stage sink is scaled with the tail and xcff rebalances the tap.
+
+3.14 Second stage at L 1 um
+   The fast release moved to 1.458 V, because the first stage's gain is
+   lowest at ff, 85 C. The second stage keeps L 2.
+
+3.15 False root of the rail divider
+   Starting from a rail near 0 V, the solver put the tap and the divider
+   near 4 kV in two runs (a brownout run with a 5.2 uA tail at tt, the
+   hysteresis fault at slow), where the resistor model's body resistance
+   turns negative. An off pfet's drain diode to the rail now bounds the tap.
+
+3.16 Smaller mirror
+   A 0.5/2 um mirror saved about 5 ns but widened the fast release's spread
+   over the 20 samples from 4.2 to 5.2 mV, worst 1.446 V. Kept at 1/4 um.
+
+3.17 Worst sample moved by new mismatch draws
+   Adding a device reorders the mismatch draws; on the new draws the worst
+   fast sample released at 1.443 V. A lower divider 0.5 % longer lowered the
+   release by 4 mV.
+
+3.18 Vout tap lagged the soft start
+   The 12 Mohm vout divider lagged a soft start rising at 0.1 V/us by about
+   4 %, so the vout comparator tripped near 1.24 V and the release came at
+   the top of the window. A capacitor across each part, in the resistor
+   ratio with the pair's gate counted, makes the tap follow vout.
+
 4. Limiter and bias
 ===================
 
 4.1 Slow bias start-up
    A bias mirror of 5 x 80 um^2 with a 1/40 sense copy took 2 to 4 us to
-   start, and the reference overshot to 6.7 uA. The mirror is now W 16 L 1 with
-   a 1/8 sense copy and a 50 fF hold capacitor, and settles within 2 us.
+   start, and the reference overshot to 6.7 uA. The mirror became W 16 L 1 with
+   a 1/8 sense copy and a 50 fF hold capacitor, and settled within 2 us; that
+   start-up was later replaced (4.10).
 
 4.2 Limiter phase margin over its current range
    With a resistive gate pull-down facing the 100 pF rail, the shunt's gm spans
@@ -296,6 +411,32 @@ schematic at the corner named.
    about 19 Newton iterations a time point, so a literal 2 us pause ran past
    30 minutes. The clamp's second event starts from a preset released by
    bench switches instead.
+
+4.10 Bias start-up armed by charge
+   The start-up was armed by charge on sx, pulled down only by leakage, so
+   after a dip to 0.5 V for 10 us the reference was at 6 nA (slow) and
+   65 nA (tt) 1 us after the rail returned. It is now armed by the loss of
+   the reference: a bias-free pull-up on sy against a 2x sense copy.
+
+4.11 Long pull-up too slow
+   With a 4 x 20 um pfet pull-up, sy rose only 0.5 to 0.7 us after the rail
+   returned, because the long channel's own charge has to come through it.
+   The pull-up is three hvt segments, and 50 fF from sy to the rail fires
+   the kick on a fast return.
+
+4.12 Kick into nb too weak
+   A kick from pb to nb had only about 0.6 V of gate drive, because during a
+   brown-out nb sits at 0.27 to 0.33 V with 1 nA in the loop; slow gave 6 to
+   8 nA. The kick's source is now vss.
+
+4.13 Sense copy too weak, then too strong
+   A 1:1 copy left sy at 0.15 V at fast against a 345 nA pull-up; a 5/0.5 um
+   copy let the kick conduct at fast. The sense is a 2x copy at L 2.
+
+4.14 hvt model rejected at ss
+   The hvt pfet at W 0.42 and L 8 to 20 um has a negative pclm at ss, which
+   aborts a run without the model-check override. The pull-up is 0.5 um
+   wide.
 
 5. Layout of the core
 =====================
@@ -417,6 +558,18 @@ schematic at the corner named.
    0.3 us past the latest release over the corners and slow samples, and the
    chain and the cold start step at 25 ps (17 points a cycle) instead of
    20 ps; the cold start runs 4 us instead of 5 us.
+
+6.8 RF gap stepped by truncation error alone
+   With the step limit lifted in the RF gap, the step grew to 152 ns and
+   por_n's fall landed inside one 102 ns step; vout at the fall came out
+   10 mV off. An envelope corner every 10 ns while it is zero now keeps the
+   step under 5.3 ns.
+
+6.9 ldo_loop read through a false operating point
+   With the follower's source switch of regular-Vt devices, the operating
+   point of ldo_loop at tt and no load found the rail at -0.58 V, a false
+   root, and no crossover was measured. With the low-Vt switch the
+   operating point is the regulating one at every corner.
 
 7. Model
 ========

@@ -1,4 +1,4 @@
-* Start-up proxy of attempt 5, design aid, not a sign-off bench
+* Start-up proxy of attempt 5, a design aid and not a sign-off bench
 .param i0=450u rs=13.3k tstop=1.5u
 .csparam tstop={tstop}
 .include ../../../cells/lim.spice

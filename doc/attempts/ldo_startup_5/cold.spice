@@ -1,5 +1,5 @@
-* Start-up proxy of attempt 5, design aid, not a sign-off bench
-.param i0=450u rs=13.3k tstop=5u
+* Start-up proxy of attempt 5, a design aid and not a sign-off bench
+.param i0=450u rs=13.3k tstop=7u
 .csparam tstop={tstop}
 .include ../../../cells/lim.spice
 .include ../../../cells/bias.spice
@@ -32,6 +32,6 @@ meas tran vout_min_after_v min v(vout) from=$&t_release to=$&tstop
 meas tran vout_end_v find v(vout) at=$&tstop
 set wr_singlescale
 set wr_vecnames
-wrdata cold.txt v(vout) v(vrect) v(xldo.oa) v(xldo.bal) v(xldo.pg) v(xldo.fs) v(rail_low) v(ramp_done) v(por_n) v(xldo.ss) v(xldo.mir)
+wrdata cold.txt v(vout) v(vrect) v(xldo.oa) v(xldo.bal) v(xldo.pg) v(rail_low) v(ramp_done) v(por_n) v(xldo.ss) v(xldo.fb) v(xldo.pu)
 .endc
 .end

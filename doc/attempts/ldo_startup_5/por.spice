@@ -66,6 +66,11 @@ xvb2 vb1   vb2  vss sky130_fd_pr__res_xhigh_po w=0.35 l=208.5  $ lower segment
 xvb3 vb2   vb3  vss sky130_fd_pr__res_xhigh_po w=0.35 l=208.5  $ lower segment
 xvb4 vb3   vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=208.5  $ lower segment
 
+* vtap follows a rising vout; without it the tap lagged a 0.1 V/us soft
+* start by 4 % and the release came near 1.24 V
+xcfv vout  vtap sky130_fd_pr__cap_mim_m3_1 w=7 l=7      $ 100 fF across the upper part
+xcbv vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ 25 fF, with the pair gate the lower part, in the resistor ratio
+
 * ---------------------------------------------------------------- bias
 
 xmb  ibp   ibp  vss vss sky130_fd_pr__nfet_01v8 w=1.25  l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ diode for the 250 nA of ibp
