@@ -332,8 +332,11 @@ its figures are in the README, section 4.
      - The start sequence of DR18: the pass is held off in reset, every
        restart is soft or meets a regulating loop, and the release needs
        vout in the window and the ramp done.
-     - `make rf-gap` and `make range` (the +6 dBm cold start included), at
-       every corner.
+     - `make rf-gap` at every corner (README, section 5.6): the second
+       release comes with vout at 1.157 V (tt) and 1.216 V (slow), in the
+       window, and at 1.140 V at fast, under it, listed in signoff/pending.
+       `make range` has not been repeated on the start sequence, and its
+       +6 dBm cold start stays listed.
    * - DR24
      - Over 20 slow mismatch samples the clamp's peak on the RF return
        reaches 1.9545 V, over the 1.95 V of the 1.8 V devices.

@@ -114,7 +114,7 @@ writes Magic's netlist of it and the same netlist with each transistor's fingers
 device (`leprect/merge.py`), which every row of `leprect.toml` simulates. Other targets are
 `make tables` (gm/ID and delay tables into `build/tables`), `make match` (retunes
 `benches/match.spice` on the extracted core), the recorded runs of section 5 (`make range`,
-`make crossings`, `make stress`, `make brownout`, `make gate-resistance`) and the design-review
+`make crossings`, `make stress`, `make brownout`, `make rf-gap`, `make gate-resistance`) and the design-review
 runs `make dr` (section 4). `make model` compiles the Verilog-A model, and `make model-records`
 fits it at each corner and runs the records of the datasheet on it.
 
@@ -126,7 +126,7 @@ fits it at each corner and runs the records of the datasheet on it.
 | `layout/` | the Magic device script and the gdstk script that draw the core, and its plot |
 | `model/` | the Verilog-A model: core envelope table with the clamp, regulator, POR |
 | `benches/` | ngspice testbenches, the antenna source, the L-match and the Norton rail |
-| `leprect/` | PCE, chain and stress measurements, the model bench and its records, gate-resistance run, netlist merge, budget, tables, match tuner, plots, the datasheet's tables |
+| `leprect/` | PCE, chain, RF-gap and stress measurements, the model bench and its records, gate-resistance run, netlist merge, budget, tables, match tuner, plots, the datasheet's tables |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `crossings/` | the configuration of the crossing runs, which CI does not run |
 | `doc/` | datasheet, design review, design failures and the records of attempts |
@@ -210,7 +210,9 @@ text says otherwise.
 ### 5.1 Input range
 
 `make range` runs the chain at 0, +3 and +6 dBm and a cold start from 0 V at +6 dBm, at each
-corner. Every chain run must release and regulate.
+corner. Every chain run must release and regulate. The table is from the first regulator; the
+run has not been repeated on the start sequence, and the +6 dBm cold start stays listed in
+`signoff/pending` until it is.
 
 | Run | Figure | tt | slow | fast |
 |-----|--------|----|------|------|
@@ -275,7 +277,9 @@ the rail, and with it the shunt's Vds, to vrail_max (section 1).
 ### 5.4 Brown-out
 
 `make brownout` holds the rail near 1.6 V until the load is released, then lets it fall at
-100 uA at 0.5 V/us (the rail with the RF lost) and at 1 mV/us. The 0.5 V/us fall is also the
+100 uA at 1.1 V/us (the rail with the RF lost) and at 1 mV/us. The table below is from the first
+regulator and POR at 0.5 V/us; it has not been repeated, and the 1.1 V/us fall of the present
+design is the row brownout of section 1. The 0.5 V/us fall is also the
 row brownout of section 1. por_n falls about 70 ns after the rail passes the falling threshold.
 The lowest vout while por_n is high (0.94 to 1.06 V) comes at the release, when the 100 uA load
 steps onto vout at 1.2 V and the OTA is slow to follow (doc/failures.rst 2.15), not during the
@@ -298,6 +302,34 @@ extracted core as it is and with the estimated gate resistance of each rectifier
 (78 ohm a nfet and 59 ohm a pfet: a third of the poly finger at 48.2 ohm per square and one poly
 contact, over the fingers). PCE is 48.76 % without and 48.42 % with the resistors, so the
 estimate costs 0.34 point.
+
+### 5.6 RF gap
+
+`make rf-gap` starts the whole circuit from the chain's preset at 0 dBm with the 100 uA load
+behind por_n, runs to 1.1 us, takes the RF away at the antenna (the envelope falls to zero in
+10 ns) for 5 us, brings it back and runs 1.5 us more. The ride-through runs from the loss of the
+RF to por_n's fall: the longest gap at 100 uA that leaves por_n high. The steps are 25 ps with RF
+and under about 5 ns in the gap; a run takes 460 to 520 CPU-s. The figures below are from one run
+a corner on the present design (extracted core, other blocks as schematics).
+
+| Figure | tt | slow | fast |
+|--------|----|------|------|
+| ride-through, RF lost to por_n's fall (us) | 0.327 | 0.396 | 0.259 |
+| rail when por_n falls (V) | 1.338 | 1.344 | 1.337 |
+| vout when por_n falls (V) | 1.170 | 1.157 | 1.182 |
+| vout at the second release (V) | 1.157 | 1.216 | 1.140 |
+| lowest vout from the second release (V) | 1.131 | 1.110 | 1.135 |
+| vout at the end, 7.6 us (V) | 1.192 | 1.151 | 1.207 |
+
+With the RF lost the regulator holds vout and the rail falls at about 1 V/us until the POR
+resets; the regulator then holds its pass off, so vout no longer follows the rail down. When the
+RF returns, vout is still charged, so the regulator regulates at once and the POR releases when
+the rail is up. At tt and slow the second release comes with vout in its window; at fast it
+comes at 1.140 V, 12 mV under it, with vout flat at that level before por_n rises: the POR
+released although vout was below its vout comparator's 1.175 V threshold. Why it did so after
+the gap has not been established yet. On the first regulator the second
+release came at 1.407 V (tt), 1.202 V (slow) and 1.477 V (fast). At slow vout is still settling
+at the end of the run (1.151 V). These misses are listed as DR23 in doc/design_review.rst.
 
 ## 6 CI time
 
