@@ -123,16 +123,10 @@ limiter pair's drains swapped fail LVS.
 5. Start-up and reset timing
 ============================
 
-The POR holds por_n low until the rail passes its rising threshold, vout
-is above 1.175 V and the regulator's soft start is done, and resets only
-when the rail falls below its falling threshold, so a sag of vout under
-load does not drop por_n. While the POR holds its reset on the rail, the
-regulator holds its pass off and waits with its amplifier output at the
-working point of a replica. When the reset ends, the regulator ramps vout
-from its present level to 1.2 V at 0.3 to 0.9 V/us over the corners and
-eases into regulation; after a short RF gap, with vout still charged, it
-regulates at once. The table gives the timing figures of run J at each
-corner.
+The POR holds por_n low until the rail passes its rising threshold and
+vout is above its own threshold, and resets only when the rail falls below
+its falling threshold, so a sag of vout under load does not drop por_n. The
+table gives the timing figures of run J at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -144,8 +138,8 @@ corner.
      - fast
      - Source
    * - Release and regulation after RF on, chain, 0 dBm (us)
-     - 0.173
-     - 0.549
+     - 0.174
+     - 0.547
      - 0.319
      - extracted layout
    * - POR rising threshold (V)
@@ -154,22 +148,41 @@ corner.
      - 1.433
      - schematic
    * - POR hysteresis (mV)
-     - 54.8
+     - 54.6
      - 55.4
      - 53.6
      - schematic
    * - vout when por_n releases, 0 dBm cold start from 0 V (V)
-     - 1.427
+     - 1.426
      - no release in 4 us
-     - 1.421
+     - 1.413
      - extracted layout
-   * - Lowest vout on a 0.5 V/us rail fall until por_n falls (V)
-     - 1.183
-     - 1.167
-     - 1.198
+   * - Lowest vout on a 1.1 V/us rail fall until por_n falls (V)
+     - 1.173
+     - 1.159
+     - 1.189
      - schematic
+   * - Ride-through: RF lost at 100 uA to por_n's fall, `make rf-gap` (us)
+     - 0.355
+     - 0.449
+     - 0.278
+     - extracted layout
+   * - vout at the release after a 5 us RF gap, `make rf-gap` (V)
+     - 1.407
+     - 1.202
+     - 1.477
+     - extracted layout
 
-RUN-J-START-UP-NOTE
+The regulator does not yet hold vout in its window through a cold start
+from 0 V: the OTA turns the pass on late and vout overshoots before the
+loop closes, so por_n releases on the overshoot (1.41 to 1.43 V), and at
+slow the regulator has not started within the 4 us bench. Five attempts at
+a fix are recorded in doc/attempts; none was taken. A start from a charged
+output, as in the chain, releases and regulates at every corner. After an
+RF gap the released output is held for the ride-through above; when the
+RF returns after a longer gap, the second release comes on the same
+overshoot at typical and fast. The two rf-gap rows are from `make rf-gap`
+on the commit of run J, one run a corner, outside the sign-off run.
 
 .. image:: ../plots/chain_startup.png
    :width: 480
@@ -187,8 +200,10 @@ POR runs (schematic, records R1).
 ====================
 
 The rail draws the quiescent current below at 1.45 V with no load, besides
-the rectifier's own leakage. The total is row iq; the split comes from the
-model bench's runs at typical (records R1).
+the rectifier's own leakage. The total is row iq of run J; the split comes
+from the model bench's runs at typical (records R1), made before the bias
+start-up was re-armed from the loss of its reference, so the split sums to
+8.81 uA, 0.14 uA under the total; the records were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +219,8 @@ model bench's runs at typical (records R1).
      - 0.81
      - model bench, the clamp fitted to the DC sweep of the extracted core
    * - Total, row iq
-     - 8.90
-     - run H, iq bench
+     - 8.95
+     - run J, iq bench
 
 7. Regulation
 =============
@@ -308,7 +323,7 @@ come from the model fitted at each corner, with 12 kohm on vout (100 uA at
      - 1.189
 
 On the model, vout enters its window at -4.25 dBm (tt), -3.75 dBm (slow)
-and -4.75 dBm (fast). PCE at 0 dBm from the pce bench of run H, on the
+and -4.75 dBm (fast). PCE at 0 dBm from the pce bench of run J, on the
 transistors with a 1 ps step, is given in section 4.
 
 .. image:: ../plots/pce_power.png

@@ -110,7 +110,7 @@ its figures are in the README, section 4.
        POR's falling threshold.
      - degrades function
      - The ldo_dc sweeps give the lowest regulating rail at 100 uA (1.27 V at
-       slow), below the POR's falling threshold, now 1.371 V (DR17, DR20).
+       slow), below the POR's falling threshold, now 1.374 V (DR17).
      - `make brownout`: the rail falling at 100 uA at 1 mV/us and 1.1 V/us at
        every corner, printing the rail and vout when por_n falls.
    * - DR11
@@ -137,12 +137,13 @@ its figures are in the README, section 4.
      - A POR that watches only the rail releases the load at ss with vout far
        below 1.2 V, because the pass can't charge 200 pF in time.
      - blocks function
-     - A second comparator holds the release until vout is above 1.175 V,
-       inside the window, and ramp_done joins the set path (DR18); the
-       regulator holds its pass off in reset, so vout no longer follows the
-       rail.
+     - A second comparator holds the release until vout is above about 1.12 V;
+       the rail thresholds are unchanged. Still open on the high side: from
+       0 V the unbiased regulator leaves its pass on, vout follows the rail to
+       about 1.6 V, and the release comes there (1.55 to 1.61 V).
      - Row vout_release of the project's configuration (cold_start at every
-       corner, vout at the release within 1.152 to 1.248 V).
+       corner, vout at the release within 1.152 to 1.248 V), unmet and listed
+       in signoff/pending.
    * - R2.2
      - The clamp bench starts from an empty rail and misses the overshoot when
        +6 dBm returns to a charged rail after a pause.
@@ -187,11 +188,19 @@ its figures are in the README, section 4.
        (doc/attempts/ldo_startup_2.md to _4.md).
        None was taken. The POR's hold inverter now runs from the rail, so
        por_n no longer rises with vout at 0.74 to 0.94 V in the +6 dBm cold
-       start. Attempt 5, the start sequence of DR18, is taken
-       (doc/attempts/ldo_startup_5.md).
+       start. Open after five attempts: vout at the cold-start release
+       (1.42 to 1.43 V, none within 4 us at slow), the chain's highest
+       vout at typical and fast, vout at the end of the cold start, and
+       the +6 dBm cold start, which now releases on a 1.54 to 1.57 V
+       overshoot. Attempt 5, the start sequence of DR18, met the cold
+       start at typical and slow and the chain at every corner on the
+       extracted core, but released at 1.305 V at fast, and its sign-off
+       run failed on POR mismatch samples that did not run, the model
+       bench and CI time; it was not taken (doc/attempts/ldo_startup_5.md).
      - Rows vout_release and vout_end (cold_start at every corner),
        vout_peak, vout_dip and vout_mismatch (chain), brownout; `make range`
        adds the chain at +3 and +6 dBm and a +6 dBm cold start.
+       vout_release, vout_peak and vout_end stand in signoff/pending.
    * - DR13
      - Benches that read devices inside the core (@m...xmsh) or probe its
        inner nets stop with an ngspice error on the extracted netlist, and a
@@ -273,70 +282,75 @@ its figures are in the README, section 4.
        ramp and releases at 0.15 us with the pass off, and the 100 uA load
        pulls 200 pF to 0.63 to 0.82 V. The same happens after a short RF gap.
      - blocks rows
-     - The ramp is discharged only through the reset state, and restarts from
-       the present vout: in reset ss is tied to vref while vout is low and to
-       vss once it is charged. In reset the OTA output is tied to the
-       replica's foot, so the pass comes up near the load's current when the
-       reset ends. ramp_done joins the POR's set path beside the vout
-       comparator, and the chain presets ss at its end state with vout
-       charged, consistent with the POR in reset.
+     - Open. The product's regulator has no soft start, so the case does not
+       arise in it, and its start rows stay unmet (DR12). Attempt 5 built the
+       start sequence this finding asks for: the ramp discharged only through
+       the reset state and restarted from the present vout, the OTA output
+       tied to the replica's foot in reset, and ramp_done in the POR's set
+       path. It met vout_peak and vout_dip at every corner and vout_release
+       at typical and slow on the extracted core, and was not taken
+       (doc/attempts/ldo_startup_5.md).
      - Rows vout_peak and vout_dip (chain at every corner) and vout_release
        and vout_end (cold_start at every corner); `make rf-gap` records a
-       5 us RF gap at 100 uA at every corner.
+       5 us RF gap at 100 uA at every corner. vout_dip is met; the other
+       three stand in signoff/pending.
    * - DR19
      - A bench that reads a device inside a drawn block stops with an error;
        with a ramp device sharing the vref side, ldo_loop's injection at vref
        reaches the OTA only in part and reads a false loop gain.
      - false pass
-     - The ramp acts through a device beside the fb device, which is off at
-       the operating point, so vref alone drives its side and the injection
-       reaches the whole loop; ldo_loop prints that device's share of the
-       tail beside pm_deg. The bias and the regulator are not drawn yet; the
-       bias reference is still read from xmref in chain, cold_start and
-       bias_start, and moves to a client-diode copy when the bias is drawn.
-     - ldo_loop at every corner (ramp_share_pct beside the row ldo_pm).
+     - Open. The product's regulator has no ramp device, so ldo_loop's
+       injection reaches the whole loop. Attempt 5 put its ramp on a device
+       beside the fb device and printed that device's share of the tail
+       (about 1e-4 % or less at every corner). The bias and the regulator
+       are not drawn yet; the bias reference is still read from xmref in
+       chain, cold_start and bias_start, and moves to a client-diode copy
+       when the bias is drawn.
+     - ldo_loop at every corner (row ldo_pm).
    * - DR20
      - The brownout bench falls at 0.5 V/us, but with the regulator in
        regulation the rail carries the whole load and falls at about
        1.0 V/us; the POR's 70 ns then costs 77 mV of rail.
      - false pass
-     - The bench falls at 1.1 V/us. The POR's rail comparator has a 3.9 uA
-       first stage with its second-stage sink scaled to it, and asserts about
-       46 ns after the rail passes its falling threshold; the regulator is
-       unchanged in its dropout.
+     - The bench falls at 1.1 V/us. The POR is unchanged (2.6 uA first
+       stage, por_n about 60 ns after the threshold); at 1.1 V/us the row's
+       lowest vout is 1.173 V (tt), 1.159 V (slow) and 1.189 V (fast), met,
+       on the schematic in CI run J (README, section 1).
+       Attempt 5's POR, with a 3.9 uA first stage, asserted about 46 ns after
+       the threshold and was not taken with it.
      - Row brownout at every corner; `make brownout`.
    * - DR21
      - After an RF gap that takes the rail to 0.5 V for 10 us, the bias
        start-up, armed by charge on sx, leaves the reference at 6 nA (slow)
        1 us after the rail returns.
      - degrades function
-     - The start-up is armed by the loss of the reference: a bias-free
-       pull-up on sy against a 2x sense copy, a kick on the mirror gate, and
-       50 fF from sy to the rail for fast returns.
+     - Fixed. The start-up is armed by the loss of the reference: a
+       bias-free pull-up on sy against a 2x sense copy, a kick on the mirror
+       gate, and 50 fF from sy to the rail for fast returns.
      - Row bias_start at every corner, with its second event (1.6 V down to
        0.5 V for 10 us, back at 3 V/us, reference read 1 us after the
-       return).
+       return): 0.273 uA (tt), 0.222 uA (slow) and 0.349 uA (fast) at the
+       second event, on the schematic in CI run J, met.
    * - DR22
      - With the drawn blocks' per-finger netlists the whole-circuit runs grow
        from about 73 to 260 transistors and CI passes 10,000 CPU-s.
      - CI time
-     - Not yet reached: the regulator, POR and bias are still schematics.
-       The cold start now ends 1.2 us after its release instead of at a
-       fixed 4 us, and every bench's CPU time is recorded.
+     - Not yet reached: the regulator, POR and bias are still schematics,
+       and every bench's CPU time is recorded.
      - The timed clean-clone CI run in the README, section 6.
    * - DR23
      - After a 1 us RF gap at 100 uA, vout follows the rail down and back
        up with the pass fully on, and the POR releases again at 1.285 V; the
        +6 dBm cold start releases at 1.54 V.
      - blocks function
-     - The start sequence of DR18: the pass is held off in reset, every
-       restart is soft or meets a regulating loop, and the release needs
-       vout in the window and the ramp done.
-     - `make rf-gap` at every corner (README, section 5.6): the second
-       release comes with vout at 1.157 V (tt) and 1.216 V (slow), in the
-       window, and at 1.140 V at fast, under it, listed in signoff/pending.
-       `make range` has not been repeated on the start sequence, and its
-       +6 dBm cold start stays listed.
+     - Open. The product's regulator still leaves its pass on while the rail
+       returns: in `make rf-gap` (README, section 5.6) the second release
+       comes with vout at 1.407 V (tt) and 1.477 V (fast), over the window,
+       and at 1.202 V at slow, listed in signoff/pending as
+       rf_gap_second_release. Attempt 5's start sequence gave 1.157 V (tt),
+       1.216 V (slow) and 1.140 V (fast) and was not taken (DR18).
+     - `make rf-gap` at every corner; `make range` (+6 dBm cold start,
+       listed in signoff/pending as cold_start_6dbm).
    * - DR24
      - Over 20 slow mismatch samples the clamp's peak on the RF return
        reaches 1.9545 V, over the 1.95 V of the 1.8 V devices.

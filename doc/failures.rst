@@ -174,6 +174,10 @@ schematic at the corner named.
    resistance spreads far more over the corners than res_xhigh_po. Not
    taken (doc/attempts/ldo_startup_4.md).
 
+Notes 2.22 to 2.32 were met in start-up attempt 5, which was not taken
+(doc/attempts/ldo_startup_5.md); "now" in them means that attempt's cells,
+kept in doc/attempts/ldo_startup_5/, not the product's regulator.
+
 2.22 Ramp in series with the vref device
    A ramp device in series with xm2 regulates to about the lower of the
    ramp and vref, but the NMOS pair cannot sense a ramp below about 0.45 V,
@@ -315,6 +319,11 @@ schematic at the corner named.
    start. The inverter now runs from the rail, with a 4 um pfet, so hold is
    high while vout is low. The start-up proxy shows the +6 dBm release
    waiting for vout (1.54 V at tt, after the regulator's overshoot).
+
+Notes 3.12 to 3.18 were met in the POR rework that went with start-up
+attempt 5, which was not taken (doc/attempts/ldo_startup_5.md); "now" in
+them means that attempt's POR, kept in doc/attempts/ldo_startup_5/, not the
+product's POR.
 
 3.12 Clamp on the comparator output
    A low-Vt pfet from the first-stage output to the tail, gate on the
@@ -566,10 +575,11 @@ schematic at the corner named.
    step under 5.3 ns.
 
 6.9 ldo_loop read through a false operating point
-   With the follower's source switch of regular-Vt devices, the operating
-   point of ldo_loop at tt and no load found the rail at -0.58 V, a false
-   root, and no crossover was measured. With the low-Vt switch the
-   operating point is the regulating one at every corner.
+   In start-up attempt 5 (not taken), with the follower's source switch
+   of regular-Vt devices, the operating point of ldo_loop at tt and no
+   load found the rail at -0.58 V, a false root, and no crossover was
+   measured. With the low-Vt switch of that
+   attempt the operating point was the regulating one at every corner.
 
 7. Model
 ========

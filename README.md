@@ -31,7 +31,7 @@ over the corners, start-up and reset timing, the quiescent budget, the layout an
 ## 1 Results
 
 The table gives every row as the last whole sign-off run measured it: `bash .ci/run` on a clean
-clone with an empty HOME (run H), which drew and extracted the core and ran `signoff run` on
+clone with an empty HOME (run J, section 6), which drew and extracted the core and ran `signoff run` on
 `signoff/core.toml` and `signoff/leprect.toml`. In every row of `leprect.toml` the core (rect and
 lim) is the extracted layout, as Magic extracts it with capacitance only and with each
 transistor's fingers merged into one device (`make extract`); bias, ldo and por are schematics,
@@ -40,34 +40,36 @@ schematic". The rows model_vrect, model_vout and model_rail6 come from the Veril
 in the same run at each corner to transistor runs on the extracted core (bench model). Corners
 are tt (27 C), slow (ss, -20 C, high R and C) and fast (ff, 85 C, low R and C). Only SIGNOFF PASS is signed off:
 `core.toml` ends SIGNOFF PASS, and `leprect.toml` ends SIGNOFF OPEN, with the rows marked missed
-standing in `signoff/pending` with their reasons. The last seven rows are the project's own.
+standing in `signoff/pending` with their reasons. The last nine rows are the project's own.
 
 | Row | Limit | tt | slow | fast | Status |
 |-----|-------|----|------|------|--------|
-| start_tt, release and regulation after RF on (us) | <= 1.5 | 0.173 | | | met |
-| start (us) | <= 1.5 | 0.173 | 0.549 | 0.319 | met |
-| pce at 0 dBm into 1.45 V (%) | >= 18 | 48.58 | 45.32 | 49.91 | met |
-| vrail_max at +6 dBm, no load, both events (V) | <= 1.95 | 1.934 | 1.941 | 1.923 | met |
-| lim_pm, 10 uA to 2 mA (deg) | >= 50 | 59.7 to 96.6 | 64.8 to 99.9 | 61.7 to 93.3 | met |
+| start_tt, release and regulation after RF on (us) | <= 1.5 | 0.174 | | | met |
+| start (us) | <= 1.5 | 0.174 | 0.547 | 0.319 | met |
+| pce at 0 dBm into 1.45 V (%) | >= 18 | 48.58 | 45.32 | 49.90 | met |
+| vrail_max at +6 dBm, no load, both events (V) | <= 1.95 | 1.933 | 1.940 | 1.921 | met |
+| lim_pm, 10 uA to 2 mA (deg) | >= 50 | 59.7 to 96.5 | 64.7 to 99.8 | 61.8 to 93.2 | met |
 | vout at 100 uA, 0 dBm (V) | 1.152 to 1.248 | 1.196 | 1.187 | 1.212 | met |
-| vout_mismatch, 20 samples (V) | 1.152 to 1.248 | | 1.171 to 1.201 | | met |
+| vout_mismatch, 20 samples (V) | 1.152 to 1.248 | | 1.169 to 1.208 | | met |
 | undershoot, 10 to 100 uA step (mV) | <= 200 | 108.7 | 130.4 | 101.1 | met |
-| ldo_pm at 0 / 100 uA (deg) | >= 50 | 57.5 / 63.1 | 71.3 / 67.2 | 100.3 / 56.5 | met |
+| ldo_pm at 0 / 100 uA (deg) | >= 50 | 57.5 / 63.0 | 71.3 / 67.3 | 100.3 / 56.5 | met |
 | por_release (V) | 1.35 to 1.45 | 1.429 | 1.428 | 1.433 | met |
-| por_hyst (mV) | >= 50 | 54.8 | 55.4 | 53.6 | met |
-| por_release_mismatch, 20 samples a corner (V) | 1.35 to 1.45 | 1.421 to 1.438 | 1.420 to 1.437 | 1.426 to 1.441 | met |
-| por_hyst_mismatch, 20 samples a corner (mV) | >= 50 | 54.4 to 55.7 | 54.6 to 56.2 | 53.5 to 54.8 | met |
-| bias_start, reference after a 1 us ramp (uA) | >= 0.1 | 0.250 | 0.195 | 0.365 | met |
-| iq at 1.45 V (uA) | <= 12 | 8.90 | | | met |
+| por_hyst (mV) | >= 50 | 54.6 | 55.4 | 53.6 | met |
+| por_release_mismatch, 20 samples a corner (V) | 1.35 to 1.45 | 1.422 to 1.435 | 1.420 to 1.434 | 1.426 to 1.439 | met |
+| por_hyst_mismatch, 20 samples a corner (mV) | >= 50 | 54.2 to 55.5 | 54.4 to 56.0 | 53.1 to 54.4 | met |
+| bias_start, reference 1 us after a 1 us ramp / after a 10 us dip to 0.5 V (uA) | >= 0.1 | 0.250 / 0.273 | 0.195 / 0.222 | 0.365 / 0.349 | met |
+| iq at 1.45 V (uA) | <= 12 | 8.95 | | | met |
 | model_vrect, model against transistors, rail at 0 dBm and 100 uA (%) | <= 5 | 0.21 | 0.04 | 0.50 | met (model) |
 | pce_stretch (%) | >= 28 | 48.58 | | | met (stretch) |
 | vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.197 | | | met (stretch) |
-| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.427 | no release in 4 us | 1.421 | **missed** after four recorded attempts (doc/attempts/ldo_startup_*.md), pending |
-| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.258 | 1.235 | 1.336 | **missed** at tt and fast after four recorded attempts, pending |
-| vout_10ua, vout at 10 uA before the load step (V) | 1.152 to 1.248 | 1.220 | 1.215 | 1.240 | met |
-| brownout, lowest vout on a 0.5 V/us fall until por_n falls (V) | >= 1.152 | 1.183 | 1.167 | 1.198 | met |
-| model_vout, model's vout 9 to 10 us into its 0 dBm cold start (V) | 1.152 to 1.248 | 1.197 | 1.189 | 1.210 | met (model) |
-| model_rail6, model's highest rail in its +6 dBm cold start (V) | <= 1.95 | 1.735 | 1.710 | 1.759 | met (model) |
+| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.426 | no release in 4 us | 1.413 | **missed** after five recorded attempts (doc/attempts/ldo_startup_*.md), pending |
+| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.258 | 1.235 | 1.336 | **missed** at tt and fast after five recorded attempts, pending |
+| vout_dip, lowest vout in the chain after the release (V) | >= 1.0 | 1.180 | 1.151 | 1.200 | met |
+| vout_end, vout at the end of the 0 dBm cold start (V) | 1.152 to 1.248 | 1.185 | 0.240 (no release) | 1.212 | **missed** at slow, pending |
+| vout_10ua, vout at 10 uA before the load step (V) | 1.152 to 1.248 | 1.220 | 1.215 | 1.241 | met |
+| brownout, lowest vout on a 1.1 V/us fall until por_n falls (V) | >= 1.152 | 1.173 | 1.159 | 1.189 | met |
+| model_vout, model's vout 9 to 10 us into its 0 dBm cold start (V) | 1.152 to 1.248 | 1.197 | 1.189 | 1.211 | met (model) |
+| model_rail6, model's highest rail in its +6 dBm cold start (V) | <= 1.95 | 1.736 | 1.710 | 1.759 | met (model) |
 
 The drawn core's own configuration gives the figures below, on Magic's extracted netlist of the
 core alone, in run H.
@@ -139,27 +141,35 @@ The design review's findings, their fixes and their coverage are in `doc/design_
 ### 4.1 Runs on the present design
 
 The runs below cover the findings of the review of the layout, start-up and model plan (DR12 to
-DR17) and repeat two of the first review's runs on the extracted core. "Run H" is the clean-clone
-CI run of section 1.
+DR17), those of the review of the start sequence that the present design answers (DR20, DR21,
+DR23), and repeat two of the first review's runs on the extracted core. "Run J" is the
+clean-clone CI run of section 1; the make targets were run once on the same commit.
 
 | Finding | Figure | tt | slow | fast | Run |
 |---------|--------|----|------|------|-----|
-| DR12 | vout at the POR release, 0 dBm cold start from 0 V (V) | 1.427 | no release in 4 us | 1.421 | run H, cold_start (row vout_release) |
-| DR12 | highest vout in the 0 dBm chain (V) | 1.258 | 1.235 | 1.336 | run H, chain (row vout_peak) |
-| DR12 | highest vout in the chain at +3 / +6 dBm (V) | 1.265 / 1.273 | 1.241 / 1.243 | 1.342 / 1.363 | `make range` |
-| DR12 | ldo_pm at 0 / 100 uA with the lag capacitor on the rail (deg) | 57.5 / 63.1 | 71.3 / 67.2 | 100.3 / 56.5 | run H, ldo_loop |
-| DR4 A, DR12 | highest shunt current below a 1.5 V rail, 0 dBm cold start (uA) | 416 | 402 | 337 | run H, cold_start (doc/failures.rst 2.16) |
-| DR4 | highest rail in the 0 dBm cold start (V) | 1.662 | 1.660 | 1.688 | run H, cold_start |
-| DR4 | rail at which the bias reference passes 0.1 uA, cold start (V) | 1.549 | 1.604 | 1.440 | run H, cold_start |
+| DR12 | vout at the POR release, 0 dBm cold start from 0 V (V) | 1.426 | no release in 4 us | 1.413 | run J, cold_start (row vout_release) |
+| DR12 | highest vout in the 0 dBm chain (V) | 1.258 | 1.235 | 1.336 | run J, chain (row vout_peak) |
+| DR12 | highest vout in the chain at +3 / +6 dBm (V) | 1.265 / 1.273 | 1.241 / 1.244 | 1.343 / 1.363 | `make range` |
+| DR12 | ldo_pm at 0 / 100 uA with the lag capacitor on the rail (deg) | 57.5 / 63.0 | 71.3 / 67.3 | 100.3 / 56.5 | run J, ldo_loop |
+| DR4 A, DR12 | highest shunt current below a 1.5 V rail, 0 dBm cold start (uA) | 473 | 464 | 0.0006 | run J, cold_start (doc/failures.rst 2.16) |
+| DR4 | highest rail in the 0 dBm cold start (V) | 1.660 | 1.655 | 1.727 | run J, cold_start |
+| DR4 | rail at which the bias reference passes 0.1 uA, cold start (V) | 1.305 | 1.339 | 1.266 | run J, cold_start |
 | DR4 C | shunt current / shunt gate at a 1.45 V rail (uA / mV) | | | 0.00015 / 0.32 | `make dr-lim-leak` on the extracted core |
-| DR13 | lim_pm at 10 uA, shunt current from the core's vrect pin (deg) | 59.7 | 64.8 | 61.7 | run H, lim_loop |
+| DR13 | lim_pm at 10 uA, shunt current from the core's vrect pin (deg) | 59.7 | 64.7 | 61.8 | run J, lim_loop |
 | DR13 | idle draw of the core at 1.45 V, subtracted in lim_loop (uA) | | 0.44 | | `signoff sim` lim_loop at slow, Magic's extracted core before the merge |
-| DR14 | LVS of the core with no well diodes | match | | | run H, `signoff/core.toml` |
-| DR15 | model against transistors, rail at 0 dBm and 100 uA (%) | 0.21 | 0.04 | 0.50 | run H, model (row model_vrect) |
-| DR15 | model's highest rail in its +6 dBm cold start (V) | 1.735 | 1.710 | 1.759 | run H, model (row model_rail6) |
-| DR16 | CPU time of run H (s) | 8,862 | | | run H (section 6) |
-| DR17 | rail when por_n falls at 0.5 V/us, 100 uA (V) | 1.339 | 1.339 | 1.345 | `make brownout` |
-| DR17 | lowest vout until por_n falls, 0.5 V/us (V) | 1.183 | 1.167 | 1.198 | run H, brownout (row brownout) |
+| DR14 | LVS of the core with no well diodes | match | | | run J, `signoff/core.toml` |
+| DR15 | model against transistors, rail at 0 dBm and 100 uA (%) | 0.21 | 0.04 | 0.50 | run J, model (row model_vrect) |
+| DR15 | model's highest rail in its +6 dBm cold start (V) | 1.736 | 1.710 | 1.759 | run J, model (row model_rail6) |
+| DR16 | CPU time of run J (s) | @CPU@ | | | run J (section 6) |
+| DR17, DR20 | rail when por_n falls at 1.1 V/us, 100 uA (V) | 1.309 | 1.305 | 1.316 | run J, brownout |
+| DR17, DR20 | lowest vout until por_n falls, 1.1 V/us (V) | 1.173 | 1.159 | 1.189 | run J, brownout (row brownout) |
+| DR21 | bias reference 1 us after a 10 us dip of the rail to 0.5 V (uA) | 0.273 | 0.222 | 0.349 | run J, bias_start (row bias_start) |
+| DR23 | vout at the second release after a 5 us RF gap at 100 uA (V) | 1.407 | 1.202 | 1.477 | `make rf-gap` (section 5.6), missed, pending |
+| DR23 | ride-through, RF lost at 100 uA to por_n's fall (us) | 0.355 | 0.449 | 0.278 | `make rf-gap` (section 5.6) |
+
+In the 0 dBm cold start the bias reference now passes 0.1 uA at a rail of 1.27 to 1.34 V (1.44
+to 1.60 V in run H, before DR21). The highest shunt current below a 1.5 V rail changed with it
+(416, 402 and 337 uA in run H); why it is nil at fast in run J has not been traced.
 
 ### 4.2 Runs of the first cut
 
@@ -210,34 +220,31 @@ text says otherwise.
 ### 5.1 Input range
 
 `make range` runs the chain at 0, +3 and +6 dBm and a cold start from 0 V at +6 dBm, at each
-corner. Every chain run must release and regulate. The table is from the first regulator; the
-run has not been repeated on the start sequence, and the +6 dBm cold start stays listed in
-`signoff/pending` until it is.
+corner. Every chain run must release and regulate. The table is from one `make range` run on
+the commit of run J (extracted core, other blocks as schematics), made while run J ran.
 
 | Run | Figure | tt | slow | fast |
 |-----|--------|----|------|------|
-| chain, 0 dBm | t_ready_us / vout_v (V) | 0.172 / 1.196 | 0.546 / 1.187 | 0.318 / 1.212 |
-| chain, 0 dBm | highest vout / rail (V) | 1.258 / 1.776 | 1.234 / 1.778 | 1.336 / 1.776 |
-| chain, +3 dBm | t_ready_us / vout_v (V) | 0.165 / 1.197 | 0.521 / 1.185 | 0.304 / 1.212 |
-| chain, +3 dBm | highest vout / rail (V) | 1.265 / 1.814 | 1.241 / 1.820 | 1.342 / 1.816 |
-| chain, +6 dBm | t_ready_us / vout_v (V) | 0.158 / 1.197 | 0.499 / 1.185 | 0.309 / 1.211 |
-| chain, +6 dBm | highest vout / rail (V) | 1.273 / 1.864 | 1.243 / 1.872 | 1.363 / 1.854 |
-| cold start, +6 dBm, 4 us | vout at the release (V) | 1.538 | no release | 1.566 |
-| cold start, +6 dBm, 4 us | highest vout / rail (V) | 1.539 / 1.655 | 0.012 / 1.628 | 1.568 / 1.659 |
-| cold start, +6 dBm, 4 us | vout at 4 us (V) | 1.019 | 0.012 | 1.212 |
-| cold start, +6 dBm, 4 us | highest shunt current below a 1.5 V rail (uA) | 2,433 | 2,382 | 2,056 |
+| chain, 0 dBm | t_ready_us / vout_v (V) | 0.174 / 1.196 | 0.547 / 1.187 | 0.319 / 1.212 |
+| chain, 0 dBm | highest / lowest vout after the release (V) | 1.258 / 1.180 | 1.235 / 1.151 | 1.336 / 1.200 |
+| chain, 0 dBm | highest rail (V) | 1.776 | 1.778 | 1.776 |
+| chain, +3 dBm | t_ready_us / vout_v (V) | 0.166 / 1.197 | 0.522 / 1.185 | 0.305 / 1.212 |
+| chain, +3 dBm | highest / lowest vout after the release (V) | 1.265 / 1.179 | 1.241 / 1.151 | 1.343 / 1.202 |
+| chain, +3 dBm | highest rail (V) | 1.814 | 1.820 | 1.816 |
+| chain, +6 dBm | t_ready_us / vout_v (V) | 0.160 / 1.197 | 0.502 / 1.185 | 0.309 / 1.211 |
+| chain, +6 dBm | highest / lowest vout after the release (V) | 1.273 / 1.179 | 1.244 / 1.151 | 1.363 / 1.198 |
+| chain, +6 dBm | highest rail (V) | 1.864 | 1.872 | 1.854 |
+| cold start, +6 dBm, 4 us | vout at the release (V) | 1.537 | no release | 1.600 |
+| cold start, +6 dBm, 4 us | highest vout / rail (V) | 1.538 / 1.656 | 0.524 / 1.630 | 1.603 / 1.779 |
+| cold start, +6 dBm, 4 us | vout at 4 us (V) | 1.178 | 0.524 | 1.212 |
+| cold start, +6 dBm, 4 us | highest shunt current below a 1.5 V rail (uA) | 2,947 | 2,503 | 2,904 |
 
-Every chain releases and regulates. The +6 dBm cold start misses. The chains and a first set of
-cold starts were run alongside the end of run D, with `--samples 0`. In that first set por_n rose
-with vout at 0.94 V (tt) and 0.74 V (fast), because the POR's hold inverter ran from vout and had
-no defined level below about 0.9 V (doc/failures.rst 3.11). The inverter now runs from the rail,
-and the cold starts in the table were run again with it (the `make range` cold-start commands,
-716 to 769 CPU-s each): por_n now waits for vout, but the regulator turns the pass on late and
-hard, vout overshoots to 1.54 V (tt) and 1.57 V (fast), and the release comes on the overshoot. At
-tt the released load then pulls vout to 1.02 V at 4 us. At slow the regulator has not started by
-4 us. The miss stands in `signoff/pending` (cold_start_6dbm); the chains were not rerun, as the
-hold inverter does not act with vout preset at 1.2 V (the start-up proxy gives the same chain
-figures with either inverter).
+Every chain releases and regulates; the chain's highest vout misses at tt and fast at every
+power, as in row vout_peak. The +6 dBm cold start misses: por_n waits for vout (its hold inverter
+runs from the rail, doc/failures.rst 3.11), but the regulator turns the pass on late and hard,
+vout overshoots to 1.54 V (tt) and 1.60 V (fast), and the release comes on the overshoot. At slow
+the regulator has not brought vout past 0.52 V by 4 us. The miss stands in `signoff/pending`
+(cold_start_6dbm). Against the run before DR21 the fast release moved from 1.566 to 1.600 V.
 
 ### 5.2 Crossings
 
@@ -277,23 +284,24 @@ the rail, and with it the shunt's Vds, to vrail_max (section 1).
 ### 5.4 Brown-out
 
 `make brownout` holds the rail near 1.6 V until the load is released, then lets it fall at
-100 uA at 1.1 V/us (the rail with the RF lost) and at 1 mV/us. The table below is from the first
-regulator and POR at 0.5 V/us; it has not been repeated, and the 1.1 V/us fall of the present
-design is the row brownout of section 1. The 0.5 V/us fall is also the
-row brownout of section 1. por_n falls about 70 ns after the rail passes the falling threshold.
+100 uA at 1.1 V/us (the rail with the RF lost, design review DR20) and at 1 mV/us. The 1.1 V/us
+fall is the row brownout of section 1. The table is from one `make brownout` run a corner on the
+commit of run J (schematics; the bench ramps the rail itself), 269 CPU-s for the six runs. por_n
+falls about 60 ns after the rail passes the falling threshold at 1.1 V/us, by which time the rail
+is 1.31 V; the margin of the row is 21, 7 and 37 mV at tt, slow and fast.
 The lowest vout while por_n is high (0.94 to 1.06 V) comes at the release, when the 100 uA load
 steps onto vout at 1.2 V and the OTA is slow to follow (doc/failures.rst 2.15), not during the
 fall.
 
 | Figure | tt | slow | fast |
 |--------|----|------|------|
-| 0.5 V/us: rail when por_n falls (V) | 1.339 | 1.339 | 1.345 |
-| 0.5 V/us: vout when por_n falls (V) | 1.185 | 1.168 | 1.199 |
-| 0.5 V/us: lowest vout during the fall (V) | 1.183 | 1.167 | 1.198 |
+| 1.1 V/us: rail when por_n falls (V) | 1.309 | 1.305 | 1.316 |
+| 1.1 V/us: vout when por_n falls (V) | 1.174 | 1.159 | 1.190 |
+| 1.1 V/us: lowest vout during the fall (V) | 1.173 | 1.159 | 1.189 |
 | 1 mV/us: rail when por_n falls (V) | 1.374 | 1.373 | 1.379 |
-| 1 mV/us: vout when por_n falls (V) | 1.201 | 1.192 | 1.212 |
+| 1 mV/us: vout when por_n falls (V) | 1.201 | 1.191 | 1.212 |
 | 1 mV/us: lowest vout during the fall (V) | 1.195 | 1.185 | 1.209 |
-| lowest / highest vout while por_n is high (V) | 1.014 / 1.239 | 0.943 / 1.239 | 1.062 / 1.262 |
+| lowest / highest vout while por_n is high (V) | 1.014 / 1.241 | 0.944 / 1.239 | 1.062 / 1.264 |
 
 ### 5.5 Gate resistance
 
@@ -309,27 +317,26 @@ estimate costs 0.34 point.
 behind por_n, runs to 1.1 us, takes the RF away at the antenna (the envelope falls to zero in
 10 ns) for 5 us, brings it back and runs 1.5 us more. The ride-through runs from the loss of the
 RF to por_n's fall: the longest gap at 100 uA that leaves por_n high. The steps are 25 ps with RF
-and under about 5 ns in the gap; a run takes 460 to 520 CPU-s. The figures below are from one run
-a corner on the present design (extracted core, other blocks as schematics).
+and under about 5 ns in the gap. The figures below are from one run a corner of `make rf-gap` on
+the commit of run J (extracted core, other blocks as schematics); the three runs took 1,654
+CPU-s, alongside run J.
 
 | Figure | tt | slow | fast |
 |--------|----|------|------|
-| ride-through, RF lost to por_n's fall (us) | 0.327 | 0.396 | 0.259 |
-| rail when por_n falls (V) | 1.338 | 1.344 | 1.337 |
-| vout when por_n falls (V) | 1.170 | 1.157 | 1.182 |
-| vout at the second release (V) | 1.157 | 1.216 | 1.140 |
-| lowest vout from the second release (V) | 1.131 | 1.110 | 1.135 |
-| vout at the end, 7.6 us (V) | 1.192 | 1.151 | 1.207 |
+| ride-through, RF lost to por_n's fall (us) | 0.355 | 0.449 | 0.278 |
+| rail when por_n falls (V) | 1.326 | 1.333 | 1.325 |
+| vout when por_n falls (V) | 1.172 | 1.148 | 1.186 |
+| vout at the second release (V) | 1.407 | 1.202 | 1.477 |
+| lowest vout from the second release (V) | 1.178 | 1.130 | 1.215 |
+| vout at the end, 7.6 us (V) | 1.196 | 1.182 | 1.215 |
 
 With the RF lost the regulator holds vout and the rail falls at about 1 V/us until the POR
-resets; the regulator then holds its pass off, so vout no longer follows the rail down. When the
-RF returns, vout is still charged, so the regulator regulates at once and the POR releases when
-the rail is up. At tt and slow the second release comes with vout in its window; at fast it
-comes at 1.140 V, 12 mV under it, with vout flat at that level before por_n rises: the POR
-released although vout was below its vout comparator's 1.175 V threshold. Why it did so after
-the gap has not been established yet. On the first regulator the second
-release came at 1.407 V (tt), 1.202 V (slow) and 1.477 V (fast). At slow vout is still settling
-at the end of the run (1.151 V). These misses are listed as DR23 in doc/design_review.rst.
+resets. With the load off the pass stays on, and when the RF returns vout follows the rail up
+past the window, so at tt and fast the second release comes on the overshoot
+(1.407 and 1.477 V), the same cause as row vout_release; at slow it comes at 1.202 V, in the
+window. The miss is listed in `signoff/pending` (rf_gap_second_release) and as DR23 in
+doc/design_review.rst. Start-up attempt 5 (doc/attempts/ldo_startup_5.md, not taken) gave a
+second release at 1.157, 1.216 and 1.140 V.
 
 ## 6 CI time
 

@@ -68,5 +68,41 @@ doc/attempts/ldo_startup_5/ on the schematic, runs 7 us long:
 
 ## 3 Outcome
 
-Taken. The rows of the start sequence, ldo_pm, undershoot, vout_10ua, the POR rows and
-brownout were rerun on the extracted core; the README gives the figures and the runs.
+Not taken. The product's cells, benches and configuration stay at the verified state (the
+regulator and POR of attempts 1 to 4, README section 1). The cells of this attempt are kept in
+doc/attempts/ldo_startup_5/ only.
+
+The sign-off run of this attempt on the extracted core (the CI run on the commit that merged it,
+before it was taken back out) gave:
+
+| Row             | tt      | slow    | fast    | Limit         |
+|-----------------|---------|---------|---------|---------------|
+| vout_release (V)| 1.2324  | 1.2267  | 1.3045  | 1.152 to 1.248, missed at fast |
+| vout_peak (V)   | 1.2001  | 1.2001  | 1.2324  | met           |
+| vout_dip (V)    | 1.1488  | 1.1163  | 1.1914  | met           |
+| vout_end (V)    | 1.1896  | 1.176   | 1.207   | met           |
+| vout (V)        | 1.1905  | 1.1747  | 1.2086  | met           |
+| start (us)      | 0.454   | 0.737   | 0.091   | met           |
+| undershoot (mV) | 106.5   | 109.9   | 105.4   | met           |
+| por_release (V) | 1.4277  | 1.429   | 1.4307  | met           |
+| hyst (mV)       | 56.4    | 58.4    | 54.2    | met           |
+| brownout (V)    | 1.1727  | 1.1601  | 1.1859  | met           |
+| bias_start (us) | 0.250   | 0.195   | 0.349   | met           |
+| vout_10ua (V)   | 1.2142  | 1.2032  | 1.2395  | met           |
+
+vout_mismatch spanned 1.1659 to 1.1903 V, ldo_pm was at least 53.9 degrees (fast, 100 uA) and
+iq was 10.764 uA. The RF-gap bench (doc/attempts and README section 5.6) gave a second release of
+1.157 / 1.216 / 1.140 V and a ride-through of 0.327 / 0.396 / 0.259 us at tt / slow / fast.
+
+The run failed on four counts, and any one of them keeps the attempt out:
+
+1. vout_release at fast: 1.3045 V, against 1.239 V in the schematic proxy at fast. The cause was
+   not traced before the attempt was taken out.
+2. por_release and hyst under mismatch: 4 of 60 samples stopped with an ngspice overflow (tt,
+   sample 17 first); a sample that does not run is a failed sample.
+3. The model bench at tt (start_0dbm) stopped with an ngspice failure in the model of the new
+   start sequence.
+4. One of the two planted faults of the start sequence was not caught, and the run took
+   11,509 CPU-seconds, over the CI budget of 10,000.
+
+The rows it would have met stay pending with these figures (signoff/pending).
