@@ -72,7 +72,7 @@ standing in `signoff/pending` with their reasons. The last nine rows are the pro
 | model_rail6, model's highest rail in its +6 dBm cold start (V) | <= 1.95 | 1.736 | 1.710 | 1.759 | met (model) |
 
 The drawn core's own configuration gives the figures below, on Magic's extracted netlist of the
-core alone, in run H.
+core alone, in run J (the same as in run H).
 
 | Check or row | Limit | tt | slow | fast | Status |
 |--------------|-------|----|------|------|--------|
@@ -87,8 +87,8 @@ its value fails row por_hyst, and one unit left out of the limiter's divider, in
 the layout alike, fails row model_rail6 (the model's +6 dBm rail), while model_vrect still passes
 on the refitted model. The chain's start-up at tt, from the main job (`make`) on the present
 design, is plotted in `plots/chain_startup.png`, the 0 dBm cold start at tt from run D in
-`plots/cold_start_tt.png` (the cold-start figures of run H are the same), and the layout in
-`plots/core_layout.png`.
+`plots/cold_start_tt.png` (run D predates the bias start-up of design review DR21; the
+cold-start figures of run J are in section 4.1), and the layout in `plots/core_layout.png`.
 
 ## 2 Set-up and use
 
@@ -160,7 +160,7 @@ clean-clone CI run of section 1; the make targets were run once on the same comm
 | DR14 | LVS of the core with no well diodes | match | | | run J, `signoff/core.toml` |
 | DR15 | model against transistors, rail at 0 dBm and 100 uA (%) | 0.21 | 0.04 | 0.50 | run J, model (row model_vrect) |
 | DR15 | model's highest rail in its +6 dBm cold start (V) | 1.736 | 1.710 | 1.759 | run J, model (row model_rail6) |
-| DR16 | CPU time of run J (s) | @CPU@ | | | run J (section 6) |
+| DR16 | CPU time of run K, the timed clean-clone run of this commit (s) | 8,538 | | | run K (section 6) |
 | DR17, DR20 | rail when por_n falls at 1.1 V/us, 100 uA (V) | 1.309 | 1.305 | 1.316 | run J, brownout |
 | DR17, DR20 | lowest vout until por_n falls, 1.1 V/us (V) | 1.173 | 1.159 | 1.189 | run J, brownout (row brownout) |
 | DR21 | bias reference 1 us after a 10 us dip of the rail to 0.5 V (uA) | 0.273 | 0.222 | 0.349 | run J, bias_start (row bias_start) |
@@ -340,35 +340,39 @@ second release at 1.157, 1.216 and 1.140 V.
 
 ## 6 CI time
 
-Run H (`bash .ci/run` on a clean clone of the final code with an empty HOME, on this machine's
-8 cores, with nothing else running) took 1,693 s of wall time and 8,862 s of CPU (8,799 s user
-and 64 s system), pytest, the layout, the extraction and both configurations included. The CPU
-time of each bench in run H, taken as the sum of its runs' wall times (one ngspice thread a run),
-is given below. Runs F and G, on earlier commits of this work, took 9,384 and 9,497 s (their
-divider fault stopped on a held-load run that had not settled, which the model bench now makes
-once more at three times the length); the CPU time varies by several per cent from run to run
-on this machine, so the margin to 10,000 s is about 5 to 11 %. Run I, a clean-clone run of the
-commit that adds the datasheet, took 1,847 s of wall time and 9,480 s of CPU, with the same
-verdicts and figures as run H. Against run D, the por bench takes 250 ns
-steps and the clamp bench 25 ps steps, which pays for most of the model bench and its fault.
+Run K (`bash .ci/run` on a clean clone of commit 96c7b9d with an empty HOME, on this machine's
+8 cores, with nothing else running) took 1,714 s of wall time and 8,538 s of CPU (8,478 s user
+and 60 s system), pytest, the layout, the extraction and both configurations included. It ended
+SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `leprect.toml`, with every value of
+`leprect.toml` equal to run J's. The clone of run K had no copy of the locked limits beside it,
+so its lock item was not applicable; run J, on the code of the same commit (3979202, whose
+product files are those of 96c7b9d) with the locked limits beside the clone, passed its lock
+item (2 of 2 in `leprect.toml`). Run J's own time, 2,462 s of wall and 10,305 s of CPU, is not a
+figure of the design: `make rf-gap`, `make brownout` and `make range` ran beside it on the same
+cores and stretched every run. Run H, before the bias start-up of DR21, the second event of
+bias_start and the brownout bench at 1.1 V/us, took 8,862 s. The CPU time varies by several per
+cent from run to run on this machine, so the margin to 10,000 s is about 10 to 15 %.
+
+The CPU time of each bench in run K is taken as the sum of its runs' wall times (one ngspice
+thread a run), from the times of each run's files.
 
 | Bench | Runs | CPU (s) | Each (s) |
 |-------|------|---------|----------|
-| chain | 24 | 4,769 | 199 |
-| cold_start | 3 | 1,799 | 600 |
-| clamp | 3 | 619 | 206 |
-| model | 3 | 302 | 101 |
-| model, under the divider fault | 3 | 344 | 115 |
-| pce_core (core.toml) | 3 | 277 | 92 |
-| por | 63 | 274 | 4 |
-| pce | 3 | 173 | 58 |
-| brownout | 3 | 52 | 17 |
-| ldo_step | 3 | 27 | 9 |
-| lim_loop | 12 | 14 | 1 |
-| por, under the hysteresis fault | 3 | 13 | 4 |
+| chain | 24 | 4,294 | 179 |
+| cold_start | 3 | 1,981 | 660 |
+| clamp | 3 | 602 | 201 |
+| model | 3 | 262 | 87 |
+| pce_core (core.toml) | 3 | 247 | 82 |
+| por | 63 | 244 | 4 |
+| pce | 3 | 150 | 50 |
+| brownout (1.1 V/us) | 3 | 100 | 33 |
+| ldo_step | 3 | 24 | 8 |
+| lim_loop | 12 | 12 | 1 |
 | ldo_loop | 6 | 6 | 1 |
-| iq, bias_start | 4 | 6 | 2 |
+| bias_start (both events) | 3 | 5 | 2 |
+| iq | 1 | 2 | 2 |
 
-DRC took 77 s, LVS 10 s and extraction 10 s; the faults took 180 s of wall time, the divider
-fault's rebuild of the layout and extraction included. On two cores the same work would take
-about 74 minutes of the 120 that CI allows.
+The slow cold start, the longest run, took 686 s (tt and fast 648 s each). DRC took 77 s, LVS 12 s and
+extraction 12 s; the faults of `leprect.toml` took 215 s of wall time, the divider fault's
+rebuild of the layout and extraction included, and the fault of `core.toml` 16 s. On two cores
+the same work would take about 71 minutes of the 120 that CI allows.
