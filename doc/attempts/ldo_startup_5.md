@@ -68,9 +68,9 @@ doc/attempts/ldo_startup_5/ on the schematic, runs 7 us long:
 
 ## 3 Outcome
 
-Not taken. The product's cells, benches and configuration stay at the verified state (the
-regulator and POR of attempts 1 to 4, README section 1). The cells of this attempt are kept in
-doc/attempts/ldo_startup_5/ only.
+Not taken. The product's cells, benches and configuration stay as they were before this attempt
+(the regulator and POR of attempts 1 to 4, with the bias start-up of design review DR21; README
+section 1). The cells of this attempt are kept in doc/attempts/ldo_startup_5/ only.
 
 The sign-off run of this attempt on the extracted core (the CI run on the commit that merged it,
 before it was taken back out) gave:
