@@ -248,8 +248,8 @@ def regulator(folder, header, netlist):
 vrefs vrefs 0 {VREF_V}
 rref vrefs vref 10k
 xbias vrect ibl ibo ibp 0 bias
-xldo vrect vref ibo vout 0 ldo
-xpor vrect vref ibp vout por_n 0 por
+xldo vrect vref ibo rail_low vout ramp_done 0 ldo
+xpor vrect vref ibp vout ramp_done rail_low por_n 0 por
 vibl ibl 0 0
 iload vout 0 0
 .nodeset v(vout)=1.2 v(xldo.fb)=0.6"""
@@ -287,8 +287,8 @@ rrail vs vrect 10
 vrefs vrefs 0 {VREF_V}
 rref vrefs vref 10k
 xbias vrect ibl ibo ibp 0 bias
-xldo vrect vref ibo vout 0 ldo
-xpor vrect vref ibp vout por_n 0 por
+xldo vrect vref ibo rail_low vout ramp_done 0 ldo
+xpor vrect vref ibp vout ramp_done rail_low por_n 0 por
 xmlim ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
 rload vout nload 12k
 xswitch nload por_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -301,7 +301,7 @@ vout vout 0 1.2
 vrefs vrefs 0 {VREF_V}
 rref vrefs vref 10k
 xbias vrect ibl ibo ibp 0 bias
-xpor vrect vref ibp vout por_n 0 por
+xpor vrect vref ibp vout vrect rail_low por_n 0 por
 xmlim ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08"""
     table = run(folder, "por_vout", transistor_deck("POR's vout comparator", header, netlist, body,
                                                     "dc vout 0.9 1.3 0.005\nwrdata vout.txt v(xpor.voutn)"),
