@@ -51,9 +51,16 @@ xcff vrect tap  sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45  $ 218 fF, feed-forwa
 xcbt tap   vss  sky130_fd_pr__cap_mim_m3_1 w=3 l=3            $ 20 fF, with the pair gate the lower part
 
 * In two runs from a rail at or near 0 V the solver put tap and the divider
-* near 4 kV, a false root of the res_xhigh_po model. xtc is off, and its
-* drain diode to the rail bounds tap.
+* near 4 kV, a false root of the res_xhigh_po model, and with only tap bound
+* a mismatch sample stopped at t = 0 on an overflow in xrc2. Every node of
+* the chain has an off PMOS whose drain diode to the rail bounds it.
 xtc  tap   vrect vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size; its drain diode is the bound
+xda1 ra1   vrect vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size, as xtc
+xda2 ra2   vrect vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size, as xtc
+xda3 ra3   vrect vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size, as xtc
+xdc1 rc1   vrect vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size, as xtc
+xdc2 rc2   vrect vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size, as xtc
+xdh  hys   vrect vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size; xsw's drain diode bounds hys only from below
 
 * ---------------------------------------------------------------- output divider, 12 Mohm
 
@@ -70,6 +77,17 @@ xvb4 vb3   vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=208.5  $ lower segment
 * start by 4 % and the release came near 1.24 V
 xcfv vout  vtap sky130_fd_pr__cap_mim_m3_1 w=7 l=7      $ 100 fF across the upper part
 xcbv vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ 25 fF, with the pair gate the lower part, in the resistor ratio
+
+* vout sits at 0 V through a long reset, which leaves this chain as the rail
+* divider was at a 0 V rail. Each node has an off PMOS whose drain diode to
+* vout bounds it.
+xdt1 vt1   vout vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size, as xtc
+xdt2 vt2   vout vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size, as xtc
+xdt3 vt3   vout vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size, as xtc
+xdv  vtap  vout vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size, as xtc
+xdb1 vb1   vout vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size, as xtc
+xdb2 vb2   vout vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size, as xtc
+xdb3 vb3   vout vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off, minimum size, as xtc
 
 * ---------------------------------------------------------------- bias
 
