@@ -36,6 +36,7 @@ cdomain por_n 0 50f
 * conducting, soft start at its end state with vout charged
 .ic v(vrect)=1.38 v(vout)=1.2 v(por_n)=0
 + v(xdut.xpor.okn)=1.38 v(xdut.xpor.hold)=1.2 v(xdut.xldo.ss)=0
++ v(xdut.xldo.rq)=1.38 v(xdut.xldo.rqn)=0
 
 * 35 ps steps, 12 a cycle at 2.4 GHz, give the figures of 25 ps steps
 * within 0.1 mV and 1 ns at tt; the run ends 0.3 us after the latest

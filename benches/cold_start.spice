@@ -12,7 +12,7 @@
 .param ton=10n
 .param trise=10n
 .param tstop=8u
-.param tsettle=1.2u
+.param tsettle=0.8u
 .param tstep=35p
 .csparam tstep={tstep}
 .csparam tsettle={tsettle}
@@ -48,7 +48,7 @@ xshunt rcopy gcopy 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd
 .control
 set wr_singlescale
 set wr_vecnames
-save vrect vout por_n xdut.xcore.xlim_g
+save vrect vout por_n xdut.xcore.xlim_g xdut.rail_low xdut.ramp_done
 save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xshunt.msky130_fd_pr__nfet_01v8[id]
 * The run ends tsettle after por_n releases the load, or at tstop if it
@@ -95,7 +95,7 @@ let ishunt_low_ua = vecmax(ishunt_low)*1e6
 let shunt_on_below_1v5 = ishunt_low_ua gt 1
 print ishunt_low_ua shunt_on_below_1v5
 
-wrdata cold_start.txt v(vrect) gate ibias v(vout) v(por_n)
+wrdata cold_start.txt v(vrect) gate ibias v(vout) v(por_n) v(xdut.rail_low) v(xdut.ramp_done)
 .endc
 
 .end

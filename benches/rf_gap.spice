@@ -44,6 +44,7 @@ cdomain por_n 0 50f
 * together.
 .ic v(vrect)=1.38 v(vout)=1.2 v(por_n)=0
 + v(xdut.xpor.okn)=1.38 v(xdut.xpor.hold)=1.2 v(xdut.xldo.ss)=0
++ v(xdut.xldo.rq)=1.38 v(xdut.xldo.rqn)=0
 
 * ---------------------------------------------------------------- run
 

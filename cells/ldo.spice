@@ -16,14 +16,23 @@
 * regulates to the lower of vref and a ramp that starts at the present
 * vout and runs on past vref. xm1x works in strong inversion, so its
 * handover to xm1 spans about 0.15 V of ss and the ramp eases into vref.
-* ramp_done rises once a copy of xm1x carries less than 0.7 uA.
 
-* Reset. While rail_low is high the pass gate is held at the rail, the
-* follower's source is cut from it, the OTA output is cut from oa, and oa is
-* tied to bal, where the pass carries about 50 uA once released. ss is tied
-* to vref while vout is low, where xm1x balances the OTA and the ramp starts
-* at the present vout, and to vss once vout is charged, so that a release
-* after a short gap meets a regulating loop at once.
+* Reset (rail_low high). The pass gate is held at the rail, the follower's
+* source is cut from it, the OTA output is cut from oa, and oa is tied to
+* bal. The ramp's sink is opened and nothing else touches ss, so a rail
+* reset pauses the ramp and the next release continues from the present
+* vout. ss returns to its start only when the bias stops: pu, lifted by a
+* rising rail while ibo is absent, ties it to vref and clears ramp_done.
+
+* Current limit. A one-finger copy of the pass, its drain held at vout by
+* a cascode on a diode from vout, carries 1/108 of the pass current at the
+* pass's own drain voltage. What it carries above 4 x ibo is mirrored 40
+* times into the follower's source, whose weak-inversion Vgs then lifts
+* the pass gate within nanoseconds. A release from reset, with the pass at
+* whatever its preset gives at this corner and drain voltage, and the ramp
+* thus stay near 110 to 150 uA. Once ramp_done is set the threshold
+* doubles, so the load in regulation and the dropout at slow stay clear of
+* it.
 
 .subckt ldo vrect vref ibo rail_low vout ramp_done vss
 
@@ -68,15 +77,11 @@ xcs  vout ss   sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5                         
 xm1r ss   ss   sm   vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.82 ps=2.82   $ 4x the W/L of xm1x
 xm2r sm   vref st   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ copy of xm2, 1/7: 130 nA at tt walks vout up at 0.6 V/us, 0.3 V/us at slow
 xm2x st   rail_n   tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ opens the sink in reset, so ss tied to vref draws nothing from it
-* ss in reset, by the level of vout
-xvln vlow vout vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak, so vout counts as charged only from 0.84 V (slow) to 1.18 V (fast)
-xvlp vlow vout vrect vrect sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ inverter
-xvhn vhigh vlow vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter
-xvhp vhigh vlow vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter
-xsr1 ss   rail_low sr1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ ss to vref in reset
-xsr2 sr1  vlow     vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ while vout is low
-xsz1 ss   rail_low sz1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ ss to vss in reset
-xsz2 sz1  vhigh    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ once vout is charged
+* ramp start, while the bias is off
+xsin ss   pu   vref vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ ss to vref while pu is high
+xsip ss   pun  vref vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ other half of the gate, for pu near the rail
+xpin pun  pu   vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ inverter
+xpip pun  pu   vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ inverter
 
 * ---------------------------------------------------------------- follower and pass
 
@@ -93,11 +98,26 @@ xmp  vout pg   vrect vrect sky130_fd_pr__pfet_01v8 w=1080 l=0.18 nf=108 ad=156.6
 xmsn nsl  pg   vrect vrect sky130_fd_pr__pfet_01v8 w=21.6 l=0.18 nf=2 ad=3.13 as=3.13 pd=21.6 ps=21.6  $ 1/50 of the pass
 xmsl fs   pb   nsl   vrect sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ limit, 16 x 250 nA
 
+* ---------------------------------------------------------------- current limit
+
+xls  ns   pg   vrect vrect sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one finger of the pass, 1/108
+xlc  nd   gc   ns    ns    sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode, at the limit the density of xlr; low Vt keeps ns low while vout is under it
+xlr  gc   gc   vout  vout  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ diode from vout, so ns sits at vout at the limit
+xlb  gc   ibo  vss   vss   sky130_fd_pr__nfet_01v8 w=0.63 l=4 ad=0.18 as=0.18 pd=1.84 ps=1.84     $ about ibo / 2 for the diode, the limit's only standing draw
+xlrf nd   ibo  vss   vss   sky130_fd_pr__nfet_01v8 w=0.63 l=2 m=4 ad=0.18 as=0.18 pd=1.84 ps=1.84    $ 4 x ibo, the pass at 108 uA at tt, through the ramp
+xlr2 nd   ibo  nde   vss   sky130_fd_pr__nfet_01v8 w=0.63 l=2 m=4 ad=0.18 as=0.18 pd=1.84 ps=1.84    $ another 4 x ibo once the ramp is done, so the load and dropout stay clear of the limit
+xlen nde  rq   vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ switch
+xld  nd   nd   vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ takes the excess over the reference
+xlm  lpd  nd   vss   vss   sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ x 4
+xlpd lpd  lpd  vrect vrect sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ diode
+xlp  fs   lpd  vrect vrect sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ x 10 into the follower's source: 40 times the excess lifts the pass gate
+
 * ---------------------------------------------------------------- divider and output
 
 xr1  vout fb   vss sky130_fd_pr__res_xhigh_po w=0.35 l=160.5  $ 1.18 Mohm, upper; 1.24 V at 10 uA, fast, and 1.19 V at 100 uA, slow
 xr2  fb   vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=163    $ 1.2 Mohm, lower
 xcf  vout fb   sky130_fd_pr__cap_mim_m3_1 w=5 l=5            $ feed-forward, cancels the tap pole
+xfbb fb   vout vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off; its drain diode bounds fb, which only res_xhigh_po holds while vout sits at 0 V in a reset
 xco  vout vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=110     $ 200 pF output capacitor
 
 * ---------------------------------------------------------------- reset and hold
@@ -117,14 +137,24 @@ xmhr pg   rail_n  vrect vrect sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 
 * ---------------------------------------------------------------- ramp done
 
-* A lagging output starves xm1x too, which the POR's vout comparator tells
-* apart.
-xdsr dn   pb       vrect vrect sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.2 as=0.2 pd=2.0 ps=2.0    $ 0.7 uA, done halfway through the handover, so the release comes before vout reaches its no-load level
+* A set-reset cell on the rail: set once ss has passed the handover with
+* vout charged, cleared only by pu with the ramp. ss alone falls early
+* while the OTA output slews, so the vout level joins the set path.
+xdsr dn   pb       vrect vrect sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.2 as=0.2 pd=2.0 ps=2.0    $ 0.7 uA against the copy of xm1x
 xdcp dn   ss       vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ copy of xm1x
-xd1n dout dn   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter
-xd1p dout dn   vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter
-xd2n ramp_done dout vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter
-xd2p ramp_done dout vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter
+xvln vlow vout vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak, so vout counts as charged only from about 0.85 V (slow) to 1.15 V (fast)
+xvlp vlow vout vrect vrect sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ inverter
+xvhn vhigh vlow vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter
+xvhp vhigh vlow vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter
+xrs1 rqn  dn    rs1   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ set, ramp past the handover
+xrs2 rs1  vhigh vss   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ and vout charged
+xrcl rq   pu    vss   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ clear with the ramp's start
+xqan rqn  rq    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ hold inverter
+xqap rqn  rq    vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak, the set overrides it
+xqbn rq   rqn   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ hold inverter
+xqbp rq   rqn   vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak, the clear overrides it
+xd2n ramp_done rqn vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ output inverter
+xd2p ramp_done rqn vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ output inverter
 
 * ---------------------------------------------------------------- wiring
 

@@ -254,6 +254,59 @@ kept in doc/attempts/ldo_startup_5/, not the product's regulator.
    bal drifted to 2.6 V during a long reset, a false root of the resistor
    model; an off pfet's drain diode now bounds oa at the rail.
 
+Notes 2.33 to 2.39 were met in start-up attempt 6 (doc/attempts/ldo_startup_6.md),
+in whole-circuit runs of the 0 dBm cold start and the chain on the extracted
+core with the regulator's inner nodes saved. Variants 6a to 6f were not
+taken; 6g is the attempt's design.
+
+2.33 Comparator current limit on the OTA output
+   A sense copy compared with a reference in a current-source load drove a
+   pfet that lifted oa. The limit acted as a switch on a node of several
+   picofarads, and with the ramp's loop it formed a relaxation oscillation
+   at tt: the pass swung between 30 and 190 uA with a period of about
+   0.35 us. The limit is now linear, 40 times the sense current above its
+   reference, and acts on the follower's source.
+
+2.34 Kick at every release from reset
+   At each release the pass gate, held at the rail, and the follower's
+   source, one follower Vsg above oa, shared charge through the switch
+   between them, and the follower's gate-source capacitance dragged oa down
+   with them: oa fell from 1.25 to 0.52 V in 25 ns at fast, and the pass
+   carried 0.8 to 2 mA for about 10 ns (inrush up to 1.7 mA in 10 ns
+   windows). At fast the rail fell under the POR's threshold twice more
+   before the start ran. The sense-copy limit clamps what follows within
+   nanoseconds, but the first spike is faster than it.
+
+2.35 OTA with its tail off in reset
+   Turning the OTA's tail off in reset, so that its output could rest at
+   bal with oa instead of railing behind an open switch, did not remove the
+   kick of 2.34, which comes from the pass gate, and it slowed the start at
+   slow: oa, tied to a replica foot sunk by 190 nA, rode the rail up with
+   its lag capacitor, and the OTA then needed 1.5 us to slew it down. The
+   tail runs in reset again.
+
+2.36 Follower source tied to the pass gate
+   With the switch between the follower and the pass gate removed and the
+   follower's drain cut in reset and limited to a mirror of ibo after it,
+   the pass gate fell from the rail at 30 V/us instead of 3 V/us: the
+   mirror, a wide copy of the 0.63 um diode, carried 60 uA at fast, and
+   made of 32 units it still carried 30 to 40 uA, because the drain's jump
+   at the switch kicked ibo through the units' gate-drain capacitance. In
+   the chain at fast vout peaked at 1.47 V. The switch is back.
+
+2.37 Replica sink raised to lift the preset
+   Four times ibo in the replica's sink, to bring the preset nearer the
+   load's current at tt, moved the regulator's balance point: vout_10ua
+   reached 1.259 V at fast and iq 11.94 uA at tt. The sink is one ibo as
+   before.
+
+2.38 Wide mirror of a narrow diode
+   A 4.4 um or 40 um device mirrored from the 0.63 um ibo diode carries
+   several times its ratio at fast, because the narrow diode's threshold
+   is higher. New mirrors of ibo are built of units of the diode's size
+   (m = 4 for the limit's reference).
+
+
 3. Power-on reset
 =================
 
