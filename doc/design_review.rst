@@ -357,3 +357,102 @@ its figures are in the README, section 4.
      - blocks function
      - Open: not yet addressed.
      - None yet.
+
+The fourth review read start-up attempt 5 as measured on the extracted core
+(DR25 to DR27, from whole-circuit runs with the regulator's and POR's inner
+nodes saved) and then the plan's new items 7 to 10 of the start sequence
+(DR28 to DR31); DR32 comes from the model bench run on attempt 5's commit.
+Attempt 6 (doc/attempts/ldo_startup_6.md) is the design these findings were
+worked on. "Run L" is the clean-clone CI run of the README, section 6.
+
+.. list-table:: Findings of the fourth review
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR25
+     - 0 dBm cold start at fast: at each release from reset the pass comes
+       up at about 330 uA, the 100 pF rail falls through the POR's
+       hysteresis in tens of nanoseconds, and rail_low rises 13 times before
+       por_n releases at 1.305 V on an unramped burst.
+     - blocks rows
+     - Mostly fixed. A rail reset pauses the ramp instead of tying ss to
+       vref or vss, so no restart meets a target jump, and a current limit
+       from a sense copy held at vout clamps the pass near 150 uA within
+       nanoseconds. The first spike of a release, faster than the limit,
+       and the limiter's lagging shunt (DR27) still give one rail reset at
+       fast.
+     - Row vout_release and cold_start's inrush_ua and rail_resets at
+       every corner, RUN_L_DR25.
+   * - DR26
+     - ramp_done is the inverted current of a copy of the soft-start device,
+       so it reads done whenever that device is starved: at tt from 0.6 to
+       1.4 us with vout under 0.3 V, and at fast once the reset tied ss to
+       vss.
+     - degrades function
+     - Fixed. ramp_done is a set-reset cell: set when ss has passed the
+       handover with vout charged, cleared only by the ramp's restart when
+       the bias stops. ss is no longer tied in reset.
+     - cold_start's t_ramp_done_us beside t_release_us at every corner,
+       RUN_L_DR26.
+   * - DR27
+     - The limiter's shunt follows a falling rail slowly: 464 to 472 uA flow
+       through it with the rail under 1.5 V in the cold start, deepening the
+       dip that resets the POR.
+     - degrades function
+     - Open here: the limiter's driver changes with its redraw (the clamp's
+       issue). With the inrush bounded the dip is smaller but not gone.
+     - cold_start's ishunt_low_ua at every corner, RUN_L_DR27.
+   * - DR28
+     - A ramp asked at 0.6 to 1.2 V/us needs 120 to 240 uA, more than the
+       inrush bound; held to 150 uA at fast, slow ramps at about 0.3 V/us
+       and a cold start that ends at a fixed time gives no release.
+     - blocks rows
+     - Fixed in the plan (0.3 to 0.7 V/us) and in the bench: the cold start
+       ends 0.8 us after por_n rises, or at 8 us. The ramp's sink is a copy
+       of the vref device, so its rate follows the OTA's bias.
+     - cold_start's vout_ramp_v_per_us and t_release_us at every corner,
+       RUN_L_DR28.
+   * - DR29
+     - With a bound from above alone the pass comes up near 0 uA where the
+       load is released with it (the chain, an RF return with vout
+       charged), and the 100 uA step takes vout under 1.0 V.
+     - blocks rows
+     - Fixed. The replica preset of attempt 5 stays, and the limit clips it
+       from above only; after ramp_done its threshold doubles, so it never
+       clips the load.
+     - Row vout_dip (chain at every corner) and `make brownout`'s release
+       dip, RUN_L_DR29.
+   * - DR30
+     - A standing minimum current in the pass would take iq from 10.76 uA
+       to about 21 uA.
+     - blocks rows
+     - Fixed. No standing current is added but the limit's cascode diode,
+       about ibo / 2 from vout.
+     - Row iq at tt from a transient, RUN_L_DR30.
+   * - DR31
+     - With the pass held off through long resets both ends of the fb
+       divider and of the POR's vout tap sit at 0 V; attempt 5 lost 4 of 60
+       por samples to an ngspice overflow in the rail divider's body
+       resistance.
+     - blocks rows
+     - Fixed. Every inner node of the POR's rail and output dividers and the
+       regulator's fb node is bounded by an off pfet's drain diode to the
+       divider's top; oa already was.
+     - Rows por_release_mismatch and por_hyst_mismatch, 60 samples; the por
+       bench prints each divider node's range, RUN_L_DR31.
+   * - DR32
+     - The model's fit swept the rail through the POR's reset, read the
+       held-off pass as dropout (r_on = -285 ohm at tt), and the compiled
+       model rejected it.
+     - blocks rows
+     - Fixed. The regulator is fitted on one transient with rail_low driven
+       by the bench, every read is checked and a bad one stops the fit, and
+       the model carries rail_low, the ramp and ramp_done as continuous
+       states.
+     - Rows model_vrect, model_vout and model_rail6 at every corner, and the
+       limiter-divider fault caught by model_rail6, RUN_L_DR32.
