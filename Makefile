@@ -172,7 +172,6 @@ dr-cold-start: extract
 	done; for pid in $$pids; do wait $$pid || exit 1; done
 	cat $(RUNS)/cold_start_*.log
 	$(PYTHON) -m leprect.plots cold_start $(OUT)/cold_start_tt/spec/cold_start/tt plots/cold_start_tt.png
-	$(PYTHON) -m leprect.plots cold_start $(OUT)/cold_start_fast/spec/cold_start/fast plots/cold_start_fast.png
 
 dr-lim-leak: extract
 	mkdir -p $(RUNS)

@@ -33,8 +33,8 @@ vrefs vrefs 0 {vref}
 rref  vrefs vref 10k
 
 xbias vrect ibl ibo ibp 0 bias
-xldo  vrect vref ibo rail_low vout ramp_done 0 ldo
-xpor  vrect vref ibp vout ramp_done rail_low por_n 0 por
+xldo  vrect vref ibo vout 0 ldo
+xpor  vrect vref ibp vout por_n 0 por
 
 * limiter client of the bias, its own diode
 xmlim ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08

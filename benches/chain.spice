@@ -32,17 +32,13 @@ rload vout nload {rload}
 xswitch nload por_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cdomain por_n 0 50f
 
-* start state: rail precharged, output preset, POR in reset, bias
-* conducting, soft start at its end state with vout charged
+* start state: rail precharged, output preset, POR in reset, bias conducting
 .ic v(vrect)=1.38 v(vout)=1.2 v(por_n)=0
-+ v(xdut.xpor.okn)=1.38 v(xdut.xpor.hold)=1.2 v(xdut.xldo.ss)=0
-+ v(xdut.xldo.rq)=1.38 v(xdut.xldo.rqn)=0
++ v(xdut.xpor.okn)=1.38 v(xdut.xpor.hold)=1.2
 
-* 35 ps steps, 12 a cycle at 2.4 GHz, give the figures of 25 ps steps
-* within 0.1 mV and 1 ns at tt; the run ends 0.3 us after the latest
+* 25 ps steps, 17 a cycle at 2.4 GHz; the run ends 0.3 us after the latest
 * release seen over the corners and the slow mismatch samples
-.param tstep=35p
-.tran {tstep} {tstop} 0 {tstep}
+.tran 25p {tstop} 0 25p
 
 .control
 set wr_singlescale

@@ -11,11 +11,7 @@
 .param vref=0.6
 .param ton=10n
 .param trise=10n
-.param tstop=8u
-.param tsettle=0.8u
-.param tstep=35p
-.csparam tstep={tstep}
-.csparam tsettle={tsettle}
+.param tstop=4u
 .csparam tstop={tstop}
 
 * antenna, RF on at ton with a real rise
@@ -48,21 +44,10 @@ xshunt rcopy gcopy 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd
 .control
 set wr_singlescale
 set wr_vecnames
-save vrect vout por_n xdut.xcore.xlim_g xdut.rail_low xdut.ramp_done
+save vrect vout por_n xdut.xcore.xlim_g
 save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xshunt.msky130_fd_pr__nfet_01v8[id]
-* The run ends tsettle after por_n releases the load, or at tstop if it
-* never does, so each corner simulates only what its figures need.
-stop when v(por_n) > 0.6
-tran $&tstep $&tstop 0 $&tstep
-let t_now = time[length(time)-1]
-if t_now < tstop - 1n
-  let t_end = t_now + tsettle
-  delete all
-  stop when time = $&t_end
-  resume
-end
-let t_end = time[length(time)-1]
+tran 25p $&tstop 0 25p
 
 let ibias = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
 let ishunt = @m.xshunt.msky130_fd_pr__nfet_01v8[id]
@@ -73,13 +58,13 @@ meas tran vrail_0u5_v find v(vrect) at=0.5u
 meas tran vrail_1u_v  find v(vrect) at=1u
 meas tran vrail_2u_v  find v(vrect) at=2u
 meas tran vrail_3u_v  find v(vrect) at=3u
-meas tran vrail_end_v find v(vrect) at=$&t_end
+meas tran vrail_end_v find v(vrect) at=$&tstop
 meas tran gate_0u5_v  find gate at=0.5u
 meas tran gate_1u_v   find gate at=1u
 meas tran gate_2u_v   find gate at=2u
 meas tran gate_3u_v   find gate at=3u
-meas tran gate_end_v  find gate at=$&t_end
-meas tran vout_end_v  find v(vout) at=$&t_end
+meas tran gate_end_v  find gate at=$&tstop
+meas tran vout_end_v  find v(vout) at=$&tstop
 meas tran vrail_max_v max v(vrect)
 meas tran vout_max_v max v(vout)
 
@@ -95,7 +80,7 @@ let ishunt_low_ua = vecmax(ishunt_low)*1e6
 let shunt_on_below_1v5 = ishunt_low_ua gt 1
 print ishunt_low_ua shunt_on_below_1v5
 
-wrdata cold_start.txt v(vrect) gate ibias v(vout) v(por_n) v(xdut.rail_low) v(xdut.ramp_done)
+wrdata cold_start.txt v(vrect) gate ibias v(vout) v(por_n)
 .endc
 
 .end

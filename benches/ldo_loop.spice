@@ -33,9 +33,7 @@ rrefl vrefl vref_ldo 10k
 
 xcore rfp rfn vrect vref_core ibl 0 core
 xbias vrect ibl ibo ibp 0 bias
-
-* regulator, rail_low held low as with the rail up
-xldo  vrect vref_ldo ibo 0 vout ramp_done 0 ldo
+xldo  vrect vref_ldo ibo vout 0 ldo
 
 * power-on reset client of the bias, its own diode
 xmpor ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
@@ -48,7 +46,7 @@ iload vout 0 {iload}
 .nodeset v(vrect)={vdd} v(vout)=1.2
 
 .control
-save vrect vout vref_ldo xldo.fb xldo.oa xldo.pg vcal#branch @m.xldo.xm1x.msky130_fd_pr__nfet_01v8_lvt[id] @m.xldo.xmt.msky130_fd_pr__nfet_01v8[id]
+save vrect vout vref_ldo xldo.fb xldo.oa xldo.pg vcal#branch
 
 * Norton calibration: hold the rail at vdd, read the draw, open the hold
 let idraw_now = 108u
@@ -61,10 +59,6 @@ reset
 alter rcal r=1e12
 op
 print v(vrect) v(vout) v(xldo.oa) v(xldo.pg)
-
-* soft-start device's share of the OTA tail at the operating point
-let ramp_share_pct = 100*@m.xldo.xm1x.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xldo.xmt.msky130_fd_pr__nfet_01v8[id]
-echo "ramp_share_pct = $&ramp_share_pct"
 ac dec 40 10 1e9
 
 let t = v(xldo.fb)/(v(vref_ldo) - v(xldo.fb))

@@ -27,8 +27,8 @@ vrefs vrefs 0 {vref}
 rref  vrefs vref 10k
 
 xbias vrect ibl ibo ibp 0 bias
-xldo  vrect vref ibo rail_low vout ramp_done 0 ldo
-xpor  vrect vref ibp vout ramp_done rail_low por_n 0 por
+xldo  vrect vref ibo vout 0 ldo
+xpor  vrect vref ibp vout por_n 0 por
 
 * limiter client of the bias, its own diode
 xmlim ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
@@ -40,8 +40,6 @@ cdomain por_n 0 50f
 
 .control
 save vrect vout por_n
-+ xpor.ra1 xpor.ra2 xpor.ra3 xpor.tap xpor.rc1 xpor.rc2 xpor.hys
-+ xpor.vt1 xpor.vt2 xpor.vt3 xpor.vtap xpor.vb1 xpor.vb2 xpor.vb3
 tran 250n 525u 0 250n
 
 * por_n is high above half of its own supply, vout, and above 0.4 V, where
@@ -55,13 +53,5 @@ meas tran fall_v find v(vrect) at=t_fall
 let hyst_mv = 1000*(release_v - fall_v)
 echo "release_v = $&release_v"
 echo "hyst_mv = $&hyst_mv"
-
-* divider ranges through the run, so that a false root of res_xhigh_po shows
-foreach node ra1 ra2 ra3 tap rc1 rc2 hys vt1 vt2 vt3 vtap vb1 vb2 vb3
-  let lowest = vecmin(v(xpor.$node))
-  let highest = vecmax(v(xpor.$node))
-  echo "{$node}_min_v = $&lowest"
-  echo "{$node}_max_v = $&highest"
-end
 .endc
 .end

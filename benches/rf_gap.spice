@@ -43,8 +43,7 @@ cdomain por_n 0 50f
 * The chain's start state, copied from benches/chain.spice; the two change
 * together.
 .ic v(vrect)=1.38 v(vout)=1.2 v(por_n)=0
-+ v(xdut.xpor.okn)=1.38 v(xdut.xpor.hold)=1.2 v(xdut.xldo.ss)=0
-+ v(xdut.xldo.rq)=1.38 v(xdut.xldo.rqn)=0
++ v(xdut.xpor.okn)=1.38 v(xdut.xpor.hold)=1.2
 
 * ---------------------------------------------------------------- run
 

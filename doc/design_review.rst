@@ -362,8 +362,12 @@ The fourth review read start-up attempt 5 as measured on the extracted core
 (DR25 to DR27, from whole-circuit runs with the regulator's and POR's inner
 nodes saved) and then the plan's new items 7 to 10 of the start sequence
 (DR28 to DR31); DR32 comes from the model bench run on attempt 5's commit.
-Attempt 6 (doc/attempts/ldo_startup_6.md) is the design these findings were
-worked on. "Run L" is the clean-clone CI run of the README, section 6.
+Attempt 6 (doc/attempts/ldo_startup_6.md) was built to answer them and was
+not taken, so the product's regulator is still the first one and each
+finding below is open in it. "Attempt 6's CI run" is `bash .ci/run` on a
+clean clone of commit 5789df2, which held attempt 6; it was stopped after
+the chain, POR, model and small benches had run, once the POR's mismatch
+rows had failed.
 
 .. list-table:: Findings of the fourth review
    :header-rows: 1
@@ -380,79 +384,74 @@ worked on. "Run L" is the clean-clone CI run of the README, section 6.
        hysteresis in tens of nanoseconds, and rail_low rises 13 times before
        por_n releases at 1.305 V on an unramped burst.
      - blocks rows
-     - Mostly fixed. A rail reset pauses the ramp instead of tying ss to
-       vref or vss, so no restart meets a target jump, and a current limit
-       from a sense copy held at vout clamps the pass near 150 uA within
-       nanoseconds. The first spike of a release, faster than the limit,
-       and the limiter's lagging shunt (DR27) still give one rail reset at
-       fast.
-     - Row vout_release and cold_start's inrush_ua and rail_resets at
-       every corner, RUN_L_DR25.
+     - Open. Attempt 6 paused the ramp in a reset and clamped the pass with
+       a current limit from a sense copy held at vout; its cold start
+       released at 1.231, 1.226 and 1.237 V (tt, slow, fast) with one rail
+       reset at fast, and was not taken: its POR samples failed (DR31) and
+       its whole-circuit runs cost about 1.6 times as much (DR22).
+     - Row vout_release; the cold start's inrush and rail resets were
+       printed by attempt 6's post script (`signoff sim` cold_start at
+       every corner on commit 74004c8).
    * - DR26
-     - ramp_done is the inverted current of a copy of the soft-start device,
-       so it reads done whenever that device is starved: at tt from 0.6 to
-       1.4 us with vout under 0.3 V, and at fast once the reset tied ss to
-       vss.
+     - ramp_done reads done whenever the soft-start device is starved: at
+       tt from 0.6 to 1.4 us with vout under 0.3 V, and at fast once the
+       reset tied ss to vss.
      - degrades function
-     - Fixed. ramp_done is a set-reset cell: set when ss has passed the
-       handover with vout charged, cleared only by the ramp's restart when
-       the bias stops. ss is no longer tied in reset.
-     - cold_start's t_ramp_done_us beside t_release_us at every corner,
-       RUN_L_DR26.
+     - Open. Attempt 6 latched ramp_done, set with ss past the handover
+       and vout charged and cleared only by the ramp's restart; it rose
+       0.3, 1.0 and 0.03 us before the release (tt, slow, fast).
+     - Attempt 6's cold start (t_ramp_done_us beside t_release_us).
    * - DR27
      - The limiter's shunt follows a falling rail slowly: 464 to 472 uA flow
-       through it with the rail under 1.5 V in the cold start, deepening the
-       dip that resets the POR.
+       through it with the rail under 1.5 V in the cold start.
      - degrades function
-     - Open here: the limiter's driver changes with its redraw (the clamp's
-       issue). With the inrush bounded the dip is smaller but not gone.
-     - cold_start's ishunt_low_ua at every corner, RUN_L_DR27.
+     - Open: the limiter's driver changes with its redraw (the clamp's
+       issue). In attempt 6 it still carried 451 to 465 uA.
+     - cold_start's ishunt_low_ua at every corner.
    * - DR28
-     - A ramp asked at 0.6 to 1.2 V/us needs 120 to 240 uA, more than the
-       inrush bound; held to 150 uA at fast, slow ramps at about 0.3 V/us
-       and a cold start that ends at a fixed time gives no release.
+     - A ramp asked at 0.6 to 1.2 V/us needs more than the inrush bound.
      - blocks rows
-     - Fixed in the plan (0.3 to 0.7 V/us) and in the bench: the cold start
-       ends 0.8 us after por_n rises, or at 8 us. The ramp's sink is a copy
-       of the vref device, so its rate follows the OTA's bias.
-     - cold_start's vout_ramp_v_per_us and t_release_us at every corner,
-       RUN_L_DR28.
+     - Fixed in the plan (0.3 to 0.7 V/us). Attempt 6 ramped at 0.481,
+       0.294 and 0.594 V/us, 2 % under at slow.
+     - Attempt 6's cold start (vout_ramp_v_per_us).
    * - DR29
      - With a bound from above alone the pass comes up near 0 uA where the
-       load is released with it (the chain, an RF return with vout
-       charged), and the 100 uA step takes vout under 1.0 V.
+       load is released with it, and the 100 uA step takes vout under
+       1.0 V.
      - blocks rows
-     - Fixed. The replica preset of attempt 5 stays, and the limit clips it
-       from above only; after ramp_done its threshold doubles, so it never
-       clips the load.
-     - Row vout_dip (chain at every corner) and `make brownout`'s release
-       dip, RUN_L_DR29.
+     - Open in the product. Attempt 6 kept the replica preset and clipped
+       it from above only; its chain's lowest vout was 1.149, 1.116 and
+       1.191 V, and the brown-out bench's release dip 1.145, 1.121 and
+       1.164 V.
+     - Row vout_dip; `make brownout` on commit 74004c8.
    * - DR30
-     - A standing minimum current in the pass would take iq from 10.76 uA
-       to about 21 uA.
+     - A standing minimum current in the pass would take iq to about 21 uA.
      - blocks rows
-     - Fixed. No standing current is added but the limit's cascode diode,
-       about ibo / 2 from vout.
-     - Row iq at tt from a transient, RUN_L_DR30.
+     - No standing current was added; attempt 6's iq was 10.92 uA at tt.
+     - Row iq, attempt 6's CI run.
    * - DR31
-     - With the pass held off through long resets both ends of the fb
-       divider and of the POR's vout tap sit at 0 V; attempt 5 lost 4 of 60
-       por samples to an ngspice overflow in the rail divider's body
-       resistance.
+     - With the pass held off through long resets the dividers' inner nodes
+       have no DC path; attempt 5 lost 4 of 60 por samples to an ngspice
+       overflow.
      - blocks rows
-     - Fixed. Every inner node of the POR's rail and output dividers and the
-       regulator's fb node is bounded by an off pfet's drain diode to the
-       divider's top; oa already was.
-     - Rows por_release_mismatch and por_hyst_mismatch, 60 samples; the por
-       bench prints each divider node's range, RUN_L_DR31.
+     - Open. Attempt 6 bounded every inner node of the POR's dividers and
+       the regulator's fb; every por sample then ran, but in its CI run 5
+       of the 60 samples missed their rows: releases at 1.453 V (fast),
+       1.543 and 1.594 V (slow), a hysteresis of 26.7 mV (tt), and one tt
+       sample with no figure. Rerun alone with more nodes saved, the slow
+       sample released at 1.432 V; the cause was not traced
+       (doc/failures.rst 2.39).
+     - Rows por_release_mismatch and por_hyst_mismatch, 60 samples.
    * - DR32
-     - The model's fit swept the rail through the POR's reset, read the
-       held-off pass as dropout (r_on = -285 ohm at tt), and the compiled
-       model rejected it.
+     - The model's fit read the reset as dropout and the compiled model
+       rejected r_on = -285 ohm.
      - blocks rows
-     - Fixed. The regulator is fitted on one transient with rail_low driven
-       by the bench, every read is checked and a bad one stops the fit, and
-       the model carries rail_low, the ramp and ramp_done as continuous
-       states.
-     - Rows model_vrect, model_vout and model_rail6 at every corner, and the
-       limiter-divider fault caught by model_rail6, RUN_L_DR32.
+     - Open in the product, whose model has no reset. For attempt 6 the
+       regulator was fitted on a transient with rail_low driven by the
+       bench and the model carried rail_low, the ramp and ramp_done
+       (commit f99bff9); model_vrect 0.04 to 0.51 %, model_vout 1.179 to
+       1.205 V, model_rail6 1.713 to 1.762 V; on attempt 5's cells with the
+       same model the limiter-divider fault failed model_rail6 at every
+       corner (2.21 to 4.58 V).
+     - Rows model_vrect, model_vout and model_rail6 (`signoff sim` model at
+       every corner on commit 74004c8).

@@ -254,10 +254,12 @@ kept in doc/attempts/ldo_startup_5/, not the product's regulator.
    bal drifted to 2.6 V during a long reset, a false root of the resistor
    model; an off pfet's drain diode now bounds oa at the rail.
 
-Notes 2.33 to 2.39 were met in start-up attempt 6 (doc/attempts/ldo_startup_6.md),
+Notes 2.33 to 2.40 were met in start-up attempt 6 (doc/attempts/ldo_startup_6.md),
 in whole-circuit runs of the 0 dBm cold start and the chain on the extracted
-core with the regulator's inner nodes saved. Variants 6a to 6f were not
-taken; 6g is the attempt's design.
+core with the regulator's inner nodes saved, and in its CI run. Variants 6a
+to 6f were set aside within the attempt; 6g is its design, which was not
+taken. "Now" in these notes means attempt 6's cells, kept in
+doc/attempts/ldo_startup_6/, not the product's regulator.
 
 2.33 Comparator current limit on the OTA output
    A sense copy compared with a reference in a current-source load drove a
@@ -305,6 +307,31 @@ taken; 6g is the attempt's design.
    several times its ratio at fast, because the narrow diode's threshold
    is higher. New mirrors of ibo are built of units of the diode's size
    (m = 4 for the limit's reference).
+
+2.39 POR mismatch samples with the start sequence
+   In the CI run of attempt 6 (commit 5789df2) 5 of the 60 por samples
+   missed their rows: releases at 1.453 V (fast, sample 11), 1.543 and
+   1.594 V (slow, samples 18 and 15), a hysteresis of 26.7 mV (tt, sample
+   1), and no figure at tt, sample 11, whose log holds nine error lines.
+   Every sample ran, and no divider node left 0 to 1.31 V, so the bounds of
+   DR31 held. Slow sample 15, rerun alone from the same netlist with the
+   regulator's nodes saved and a start-up file without ng_nomodcheck,
+   released at 1.432 V with 58 mV of hysteresis, so the miss depends on how
+   the run starts; the cause was not traced. The attempt was not taken.
+
+2.40 Whole-circuit runs twice as large
+   The start sequence takes the regulator from 12 to 66 transistors and
+   the POR from 29 to 53, so the chain and the cold start carry 153 BSIM4
+   instances instead of 75. A 0.3 us chain at tt took the same 8,620 time
+   points and 31,800 iterations on both designs but 77 s of device
+   evaluation against 47 s. In attempt 6's CI run the chain's slow samples
+   had used 240 to 300 CPU-s each before it was stopped (179 s a chain in
+   run K), and the three cold starts of a `signoff sim` run on the same
+   cells took 4,400 s of one thread together, both on a machine loaded by
+   other runs. Estimated from these, the whole CI run would take 11,000 to
+   14,000 CPU-s, over the 10,000 allowed. A chain at 50 ps steps instead of
+   35 ps had used 240 CPU-s when it was stopped, so larger steps save
+   little: the step control, not the largest step, sets the time points.
 
 
 3. Power-on reset

@@ -8,10 +8,8 @@ signoff sets, on $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 - a DC sweep of the core with no RF, 0.5 to 2.4 V, for the limiter's clamp;
 - RF runs of the match and core on a held rail, three levels below the
   clamp at each of five powers, for the rectifier's envelope current;
-- a transient of bias, regulator and POR on a held rail, the regulator's
-  reset driven by the bench: the soft start's rate, the levels at 10 and
-  100 uA, the quiescent draw, and the dropout point on a slow fall of the
-  rail;
+- DC runs of bias and regulator, for the no-load level, the load
+  regulation, the dropout point and the quiescent draw;
 - a rail ramp through the POR, and a DC sweep of vout, for its thresholds;
 - held-load runs of the match and core, the rail free on its 100 pF and
   loaded with 100 uA plus the quiescent draw: at +6 dBm for the rise of
@@ -62,21 +60,6 @@ HOLD_SETTLED_V = 0.005
 
 # POR ramp, 3 mV/us
 POR_LOW, POR_HIGH, POR_SLOPE = 1.30, 1.48, 3e3
-
-# regulator transient: reset until REG_RELEASE, 10 uA then 100 uA at 1.2 V,
-# then the rail falls at REG_FALL_SLOPE
-REG_RAIL = 1.45
-REG_RISE = 0.2e-6
-REG_RELEASE = 2e-6
-REG_LIGHT = (14e-6, 15e-6)
-REG_FULL = (18e-6, 19e-6)
-REG_FALL_SLOPE = 0.02e6
-REG_FALL_END = 1.10
-REG_STEP = 10e-9
-G_LIGHT = 1 / 120e3
-G_FULL = 1 / 12e3
-C_OUT = 200e-12
-REGULATOR_VECTORS = ("v(vrect)", "v(vout)", "v(ramp_done)", "v(xldo.fb)", "idraw")
 
 
 FATAL = r"(?im)simulation interrupted|aborted|timestep too small|no convergence|fatal|incomplete or empty netlist|no such vector"
@@ -133,106 +116,16 @@ def rail_at(volts, values, level, rising=True):
     return float(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
 
 
-def reset_thresholds(time, rail, rail_low, start):
-    """Rail at which rail_low last falls before the top of an up-and-down ramp from start, and first rises after it.
-
-    The reset can chatter at its release, when the regulator starts to draw
-    from the rail, so the last falling edge before the top is taken."""
-    keep = time >= start
-    rail, level = rail[keep], rail_low[keep] - 0.5 * rail[keep]
-    if not rail.size or level[0] < 0:
-        raise FitError("rail_low is not high at the start of the ramp")
-    top = int(np.argmax(rail))
-    index = np.arange(level.size - 1)
-    down = np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0) & (index < top))
-    up = np.flatnonzero((level[:-1] < 0) & (level[1:] >= 0) & (index >= top))
+def por_thresholds(time, rail, por_n, vout):
+    """Rail at release and at reset of one up-and-down ramp."""
+    level = por_n - 0.5 * np.maximum(vout, 0.8)
+    up = np.flatnonzero((level[:-1] < 0) & (level[1:] >= 0))
+    if not up.size:
+        raise FitError("por_n never rises on the ramp")
+    down = np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0) & (np.arange(level.size - 1) > up[0]))
     if not down.size:
-        raise FitError("rail_low never falls on the rising ramp")
-    if not up.size or level[top] >= 0:
-        raise FitError("rail_low does not stay low to the top and rise on the falling ramp")
-    v_rise, v_fall = (float(rail[k] + (rail[k + 1] - rail[k]) * level[k] / (level[k] - level[k + 1]))
-                      for k in (down[-1], up[0]))
-    if not v_fall < v_rise:
-        raise FitError(f"the reset has no hysteresis: {v_rise:.4f} V up, {v_fall:.4f} V down")
-    return v_rise, v_fall
-
-
-def settled_mean(time, values, window, name):
-    """Mean over window, which fails if its two halves differ by more than 1 mV."""
-    first, last = window
-    middle = 0.5 * (first + last)
-    early, late = waves.mean(time, values, first, middle), waves.mean(time, values, middle, last)
-    if abs(late - early) > 1e-3:
-        raise FitError(f"{name} is still moving: {early:.4f} V then {late:.4f} V")
-    return waves.mean(time, values, first, last)
-
-
-def read_regulator(path):
-    """Regulator parameters from the wrdata table of the regulator transient."""
-    return fit_regulator(waves.read(path, REGULATOR_VECTORS))
-
-
-def fit_regulator(table):
-    """Regulator parameters from the transient's vectors.
-
-    The loop is taken as linear in the pass current (load and divider),
-    through the levels at 10 and 100 uA. r_on is read where vout falls
-    through the window's floor on the falling rail, less the output
-    capacitor's share of the current."""
-    time, rail, vout = table["time"], table["v(vrect)"], table["v(vout)"]
-    if time[-1] < REG_FULL[1] + (REG_RAIL - REG_FALL_END) / REG_FALL_SLOPE * 0.99:
-        raise FitError("the regulator transient ended early")
-    if not np.all((table["v(xldo.fb)"] > -0.1) & (table["v(xldo.fb)"] < REG_RAIL)):
-        raise FitError("fb leaves the range from vss to the rail")
-
-    v_light = settled_mean(time, vout, REG_LIGHT, "vout at 10 uA")
-    v_full = settled_mean(time, vout, REG_FULL, "vout at 100 uA")
-    if not 1.0 < v_full < v_light < 1.4:
-        raise FitError(f"the regulator's outputs are off: {v_light:.4f} V at 10 uA, {v_full:.4f} V at 100 uA")
-    i_light = v_light * (G_LIGHT + 1 / R_DIV)
-    i_full = v_full * (G_FULL + 1 / R_DIV)
-    g_loop = (i_full - i_light) / (v_light - v_full)
-    v_noload = v_light + i_light / g_loop
-    i_quiet = waves.mean(time, table["idraw"], *REG_LIGHT) - i_light
-    if not 1e-6 < i_quiet < 50e-6:
-        raise FitError(f"the quiescent draw is off: {i_quiet * 1e6:.3f} uA")
-
-    # soft start
-    held = np.interp(REG_RELEASE, time, vout)
-    if abs(held) > 0.1:
-        raise FitError(f"the pass is not held off in reset: vout {held:.3f} V at the release")
-    ramp = time >= REG_RELEASE
-    low, high = 0.25 * v_noload, 0.75 * v_noload
-    t_low = rail_at(time[ramp], vout[ramp], low)
-    t_high = rail_at(time[ramp], vout[ramp], high)
-    ramp_rate = (high - low) / (t_high - t_low)
-    if not 0.02e6 < ramp_rate < 20e6:
-        raise FitError(f"the soft start's rate is off: {ramp_rate / 1e6:.4f} V/us")
-    done = table["v(ramp_done)"] - 0.5 * rail
-    light = (time >= REG_LIGHT[0]) & (time <= REG_LIGHT[1])
-    if np.any(done[light] < 0):
-        raise FitError("ramp_done is not high after the soft start")
-    rises = np.flatnonzero((done[:-1] < 0) & (done[1:] >= 0) & (time[1:] > REG_RELEASE) & (time[1:] < REG_LIGHT[0]))
-    if not rises.size:
-        raise FitError("ramp_done never rises after the release")
-    vout_done = float(vout[rises[-1] + 1])
-
-    # dropout on the falling rail
-    fall = time >= REG_FULL[1]
-    t_drop = rail_at(time[fall], vout[fall], WINDOW_V[0], rising=False)
-    rail_drop = float(np.interp(t_drop, time, rail))
-    span = 0.25e-6
-    slope = (np.interp(t_drop + span, time, vout) - np.interp(t_drop - span, time, vout)) / (2 * span)
-    if slope < -2 * REG_FALL_SLOPE:
-        raise FitError(f"vout falls at {-slope / 1e6:.3f} V/us through {WINDOW_V[0]} V, faster than the rail: "
-                       "the pass is off there")
-    i_drop = WINDOW_V[0] * (G_FULL + 1 / R_DIV) + C_OUT * slope
-    r_on = (rail_drop - WINDOW_V[0]) / i_drop
-    if not 0 < r_on < 5e3:
-        raise FitError(f"the dropout is off: vout {WINDOW_V[0]} V at a {rail_drop:.4f} V rail, r_on {r_on:.1f} ohm")
-
-    return {"v_noload": v_noload, "g_loop": g_loop, "r_on": r_on, "i_quiet": i_quiet, "ramp_rate": ramp_rate,
-            "draw": i_quiet + v_noload / R_DIV, "v_dropout": rail_drop, "vout_done": vout_done}
+        raise FitError("por_n never falls on the ramp")
+    return float(rail[up[0] + 1]), float(rail[down[0] + 1])
 
 
 # ---------------------------------------------------------------- decks
@@ -351,25 +244,39 @@ def held_load(folder, name, header, netlist, sink, start, prf_dbm, stop=HOLD_STO
 
 
 def regulator(folder, header, netlist):
-    """The regulator's parameters from one transient; the bench drives rail_low, the POR's own is left open."""
-    fall_start = REG_FULL[1]
-    stop = fall_start + (REG_RAIL - REG_FALL_END) / REG_FALL_SLOPE
-    body = f"""vrail vrect 0 pwl(0 0 {REG_RISE} {REG_RAIL} {fall_start} {REG_RAIL} {stop} {REG_FALL_END})
+    body = f"""vrail vrect 0 1.45
 vrefs vrefs 0 {VREF_V}
 rref vrefs vref 10k
 xbias vrect ibl ibo ibp 0 bias
-xldo vrect vref ibo rail_low vout ramp_done 0 ldo
-xpor vrect vref ibp vout ramp_done por_low por_n 0 por
+xldo vrect vref ibo vout 0 ldo
+xpor vrect vref ibp vout por_n 0 por
 vibl ibl 0 0
-vlow rail_low 0 pwl(0 0 {REG_RISE} {REG_RAIL} {REG_RELEASE} {REG_RAIL} {REG_RELEASE + 10e-9} 0)
-vheavy heavy 0 pwl(0 0 {REG_LIGHT[1]} 0 {REG_LIGHT[1] + 10e-9} 1)
-bload vout 0 i = v(vout) * ({G_LIGHT} + {G_FULL - G_LIGHT} * v(heavy))"""
-    control = f"""tran {REG_STEP} {stop} 0 {REG_STEP}
+iload vout 0 0
+.nodeset v(vout)=1.2 v(xldo.fb)=0.6"""
+    control = """op
 let idraw = -i(vrail) - i(vibl)
-wrdata regulator.txt v(vrect) v(vout) v(ramp_done) v(xldo.fb) idraw"""
-    run(folder, "ldo", transistor_deck("bias, regulator and POR on a held rail, reset from the bench",
-                                       header, netlist, body, control), "regulator.txt")
-    return read_regulator(Path(folder, "ldo", "regulator.txt"))
+wrdata quiet.txt v(vout) idraw
+alter iload dc = 100u
+op
+wrdata full.txt v(vout)
+dc vrail 1.0 1.6 0.005
+wrdata dropout.txt v(vout)"""
+    folder = Path(folder)
+    run(folder, "ldo", transistor_deck("bias, regulator and POR on a held rail", header, netlist, body, control),
+        "dropout.txt")
+    quiet = read_point(folder / "ldo" / "quiet.txt", ("v(vout)", "idraw"))
+    full = read_point(folder / "ldo" / "full.txt", ("v(vout)",))
+    sweep = waves.read(folder / "ldo" / "dropout.txt", ("v(vout)",))
+    v_noload, v_full = quiet["v(vout)"], full["v(vout)"]
+    if not 1.0 < v_full < v_noload < 1.4:
+        raise FitError(f"the regulator's outputs are off: {v_noload:.4f} V with no load, {v_full:.4f} V at 100 uA")
+    dropout = rail_at(sweep["v-sweep"], sweep["v(vout)"], WINDOW_V[0])
+    draw = quiet["idraw"]
+    if not 1e-6 < draw < 50e-6:
+        raise FitError(f"the quiescent draw is off: {draw * 1e6:.3f} uA")
+    return {"v_noload": v_noload, "g_loop": LOAD_A / (v_noload - v_full),
+            "r_on": (dropout - WINDOW_V[0]) / LOAD_A, "i_quiet": draw - v_noload / R_DIV,
+            "draw": draw, "v_dropout": dropout}
 
 
 def por(folder, header, netlist):
@@ -380,21 +287,21 @@ rrail vs vrect 10
 vrefs vrefs 0 {VREF_V}
 rref vrefs vref 10k
 xbias vrect ibl ibo ibp 0 bias
-xldo vrect vref ibo rail_low vout ramp_done 0 ldo
-xpor vrect vref ibp vout ramp_done rail_low por_n 0 por
+xldo vrect vref ibo vout 0 ldo
+xpor vrect vref ibp vout por_n 0 por
 xmlim ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
 rload vout nload 12k
 xswitch nload por_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cdomain por_n 0 50f"""
-    control = f"tran 50n {stop} 0 50n\nwrdata ramp.txt v(vrect) v(por_n) v(vout) v(rail_low)"
+    control = f"tran 50n {stop} 0 50n\nwrdata ramp.txt v(vrect) v(por_n) v(vout)"
     table = run(folder, "por", transistor_deck("POR on a slow rail ramp", header, netlist, body, control), "ramp.txt")
-    v_rise, v_fall = reset_thresholds(table["time"], table["v(vrect)"], table["v(rail_low)"], 12e-6)
+    v_rise, v_fall = por_thresholds(table["time"], table["v(vrect)"], table["v(por_n)"], table["v(vout)"])
     body = f"""vrail vrect 0 1.6
 vout vout 0 1.2
 vrefs vrefs 0 {VREF_V}
 rref vrefs vref 10k
 xbias vrect ibl ibo ibp 0 bias
-xpor vrect vref ibp vout vrect rail_low por_n 0 por
+xpor vrect vref ibp vout por_n 0 por
 xmlim ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08"""
     table = run(folder, "por_vout", transistor_deck("POR's vout comparator", header, netlist, body,
                                                     "dc vout 0.9 1.3 0.005\nwrdata vout.txt v(xpor.voutn)"),
@@ -434,7 +341,7 @@ def model_cards(clamp, lift, table, ldo, thresholds):
     core.update(table)
     cards = [f".model core_env leprect_core {' '.join(f'{k}={v:.6g}' for k, v in core.items())}",
              f".model ldo_env leprect_ldo v_noload={ldo['v_noload']:.6g} g_loop={ldo['g_loop']:.6g} "
-             f"r_on={ldo['r_on']:.6g} i_quiet={ldo['i_quiet']:.6g} ramp_rate={ldo['ramp_rate']:.6g}",
+             f"r_on={ldo['r_on']:.6g} i_quiet={ldo['i_quiet']:.6g}",
              f".model por_env leprect_por {' '.join(f'{k}={v:.6g}' for k, v in thresholds.items())}"]
     return "\n".join(cards)
 
@@ -446,10 +353,10 @@ def front_end(cards, prf, step, stop, table):
 vprf prf 0 pwl({prf})
 ncore vrect 0 prf core_env
 cstore vrect 0 100p
-nldo vrect rail_low vout ramp_done 0 ldo_env
+nldo vrect vout 0 ldo_env
 cout vout 0 200p
-npor vrect vout ramp_done rail_low por_n 0 por_env
-bload vout 0 i = {LOAD_A} * v(por_n) / (abs(v(vout)) + 1m)
+npor vrect vout por_n 0 por_env
+bload vout 0 i = {LOAD_A} * v(por_n) / (v(vout) + 1m)
 .control
 set num_threads=1
 set wr_singlescale
@@ -505,8 +412,7 @@ def main():
                "g_shunt_ms": clamp[3] * 1e3, "dv_rf_mv": lift * 1e3,
                "irf_0dbm_mid_ua": table["irf_0_mid"] * 1e6, "vrect_6dbm_transistors_v": rail6,
                "v_noload_v": ldo["v_noload"], "g_loop_ms": ldo["g_loop"] * 1e3, "r_on_ohm": ldo["r_on"],
-               "i_quiet_ua": ldo["i_quiet"] * 1e6, "ramp_rate_v_us": ldo["ramp_rate"] / 1e6,
-               "v_dropout_v": ldo["v_dropout"], "vout_done_v": ldo["vout_done"], "v_rise_v": thresholds["v_rise"],
+               "i_quiet_ua": ldo["i_quiet"] * 1e6, "v_rise_v": thresholds["v_rise"],
                "v_fall_v": thresholds["v_fall"], "v_ok_v": thresholds["v_ok"],
                "vrect_transistors_v": rail_transistors, "vrect_model_v": start["vrail_v"],
                "vrect_err_pct": abs(start["vrail_v"] - rail_transistors) / rail_transistors * 100,

@@ -20,8 +20,8 @@ from leprect import waves  # noqa: E402
 PANELS = {
     "chain": ("chain.txt", [("v(vrect)", "rail (V)"), ("v(vout)", "vout (V)"), ("v(por_n)", "por_n (V)"),
                             ("iload", "load (uA)")]),
-    "cold_start": ("cold_start.txt", [("v(vrect)", "rail (V)"), ("v(vout)", "vout (V)"),
-                                      ("v(xdut.rail_low)", "rail_low (V)"), ("v(por_n)", "por_n (V)")]),
+    "cold_start": ("cold_start.txt", [("v(vrect)", "rail (V)"), ("gate", "shunt gate (V)"),
+                                      ("ibias", "bias reference (uA)"), ("v(vout)", "vout (V)")]),
 }
 MICRO = {"iload", "ibias"}
 

@@ -6,7 +6,7 @@
 
 CARDS is the model_cards.spice that the model bench writes at one corner.
 sweep: rail and vout against available power, +6 down to -6 dBm, with
-       12 kohm on vout (100 uA at 1.2 V) and no POR, rail_low on 0.
+       12 kohm on vout (100 uA at 1.2 V) and no POR.
 fade:  a cold start at 0 dBm, the RF lost for 100 us at 20 us, 100 uA
        behind por_n; the release, the reset and the second release.
 RUN is the --out folder of a model bench run at tt, slow and fast.
@@ -33,7 +33,7 @@ def sweep(cards, folder):
 {cards}
 vprf prf 0 0
 ncore vrect 0 prf core_env
-nldo vrect 0 vout ramp_done 0 ldo_env
+nldo vrect vout 0 ldo_env
 rload vout 0 12k
 .nodeset v(vrect)=1.6 v(vout)=1.2
 .control
@@ -126,7 +126,7 @@ vrail vrect 0 1.45
 vrefs vrefs 0 {model.VREF_V}
 rref vrefs vref 10k
 xbias vrect ibl ibo ibp 0 bias
-xldo vrect vref ibo 0 vout ramp_done 0 ldo
+xldo vrect vref ibo vout 0 ldo
 vibl ibl 0 0
 xmpor ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
 iload vout 0 0

@@ -45,27 +45,20 @@ def test_rail_at_refuses_a_sweep_that_never_crosses():
         model.rail_at([1.0, 1.1], [0.5, 0.6], 1.152)
 
 
-def test_reset_thresholds_of_a_ramp():
+def test_por_thresholds_of_a_ramp():
     time = np.linspace(0, 1, 1001)
     rail = 1.30 + 0.18 * (1 - np.abs(2 * time - 1))
+    vout = np.full_like(time, 1.2)
     released = (rail >= 1.43) | ((time > 0.5) & (rail >= 1.374))
-    v_rise, v_fall = model.reset_thresholds(time, rail, np.where(released, 0.0, rail), 0.0)
+    v_rise, v_fall = model.por_thresholds(time, rail, np.where(released, 1.2, 0.0), vout)
     assert v_rise == pytest.approx(1.43, abs=0.001)
     assert v_fall == pytest.approx(1.374, abs=0.001)
 
 
-def test_reset_thresholds_take_the_last_release_before_the_top():
-    time = np.linspace(0, 1, 1001)
-    rail = 1.30 + 0.18 * (1 - np.abs(2 * time - 1))
-    released = ((rail >= 1.43) & ~((time > 0.36) & (time < 0.37))) | ((time > 0.5) & (rail >= 1.374))
-    v_rise, _ = model.reset_thresholds(time, rail, np.where(released, 0.0, rail), 0.0)
-    assert v_rise == pytest.approx(1.30 + 0.18 * 0.74, abs=0.001)
-
-
-def test_reset_thresholds_refuse_a_ramp_with_no_release():
+def test_por_thresholds_refuse_a_ramp_with_no_release():
     time = np.linspace(0, 1, 11)
-    with pytest.raises(model.FitError, match="never falls"):
-        model.reset_thresholds(time, time + 1.3, time + 1.3, 0.0)
+    with pytest.raises(model.FitError, match="never rises"):
+        model.por_thresholds(time, time + 1.3, np.zeros(11), np.full(11, 1.2))
 
 
 # ---------------------------------------------------------------- tables
@@ -97,12 +90,11 @@ def test_operating_point_table_without_its_figure_fails(tmp_path):
 
 def test_model_cards_name_every_parameter():
     table = {f"irf_{p}_{v}": 1e-4 for p in model.POWER_NAMES for v in model.RAIL_NAMES}
-    ldo = {"v_noload": 1.23, "g_loop": 2.4e-3, "r_on": 35.0, "i_quiet": 7.5e-6, "ramp_rate": 0.45e6}
+    ldo = {"v_noload": 1.23, "g_loop": 2.4e-3, "r_on": 35.0, "i_quiet": 7.5e-6}
     cards = model.model_cards((1.8e6, 1.608, 0.002, 0.042), 0.1, table, ldo,
                               {"v_rise": 1.43, "v_fall": 1.374, "v_ok": 1.117})
     assert cards.count(".model") == 3
     assert "irf_p6_hi=0.0001" in cards and "v_knee=1.608" in cards and "r_on=35" in cards
-    assert "ramp_rate=450000" in cards
     assert "v_mid=1.1" in cards and "dv_rf=0.1" in cards
 
 
@@ -118,100 +110,3 @@ def test_knee_lift_is_zero_when_the_dc_clamp_already_holds_the_rail():
     clamp = (1.8e6, 1.60, 0.001, 0.024)
     table = {f"irf_{p}_{v}": 1.2e-3 for p in model.POWER_NAMES for v in model.RAIL_NAMES}
     assert model.knee_lift(clamp, table, 1.50, 0.2e-3) == 0.0
-
-
-# ---------------------------------------------------------------- regulator transient
-
-def regulator_table(v_noload=1.22, g_loop=3e-3, r_on=60.0, ramp_rate=0.5e6, i_quiet=9e-6, reset_in_fall=False):
-    """Vectors of the regulator transient as a linear regulator would give them."""
-    step = 10e-9
-    fall_start = model.REG_FULL[1]
-    stop = fall_start + (model.REG_RAIL - model.REG_FALL_END) / model.REG_FALL_SLOPE
-    time = np.arange(0, stop + step / 2, step)
-    rail = np.interp(time, [0, model.REG_RISE, fall_start, stop],
-                     [0, model.REG_RAIL, model.REG_RAIL, model.REG_FALL_END])
-    light = model.G_LIGHT + 1 / model.R_DIV
-    full = model.G_FULL + 1 / model.R_DIV
-    v_light = g_loop * v_noload / (g_loop + light)
-    v_full = g_loop * v_noload / (g_loop + full)
-
-    # soft start from 0.3 us after the release, then 10 uA, then 100 uA
-    start = model.REG_RELEASE + 0.3e-6
-    vout = np.clip((time - start) * ramp_rate, 0, v_light)
-    vout = np.where(time > model.REG_LIGHT[1] + 1e-6, v_full, vout)
-
-    # in dropout the pass feeds the load and the capacitor as vout follows the rail down
-    slope = -model.REG_FALL_SLOPE / (1 + r_on * full)
-    tracking = (rail / r_on - model.C_OUT * slope) / (1 / r_on + full)
-    vout = np.where(time > fall_start, np.minimum(vout, tracking), vout)
-    if reset_in_fall:
-        off = time > fall_start + 2e-6
-        vout = np.where(off, v_full * np.exp(-(time - fall_start - 2e-6) / 2.4e-6), vout)
-
-    done = np.where((time > start) & (vout >= v_light - 1e-6), rail, 0.0)
-    load = vout * np.where(time > model.REG_LIGHT[1], full, light)
-    return {"time": time, "v(vrect)": rail, "v(vout)": vout, "v(ramp_done)": done, "v(xldo.fb)": vout / 2,
-            "idraw": np.where(time > model.REG_RISE, i_quiet, 0.0) + load}
-
-
-def write_table(path, table):
-    names = list(table)
-    rows = np.column_stack([table[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
-
-
-def test_regulator_fit_recovers_known_parameters(tmp_path):
-    path = tmp_path / "regulator.txt"
-    write_table(path, regulator_table())
-    fit = model.read_regulator(path)
-    assert fit["v_noload"] == pytest.approx(1.22, abs=1e-4)
-    assert fit["g_loop"] == pytest.approx(3e-3, rel=1e-3)
-    assert fit["r_on"] == pytest.approx(60.0, rel=0.01)
-    assert fit["ramp_rate"] == pytest.approx(0.5e6, rel=1e-3)
-    assert fit["i_quiet"] == pytest.approx(9e-6, rel=1e-3)
-    assert fit["draw"] == pytest.approx(9e-6 + 1.22 / model.R_DIV, rel=1e-3)
-
-
-def test_regulator_fit_refuses_a_reset_read_as_dropout(tmp_path):
-    path = tmp_path / "regulator.txt"
-    write_table(path, regulator_table(reset_in_fall=True))
-    with pytest.raises(model.FitError, match="faster than the rail"):
-        model.read_regulator(path)
-
-
-def test_regulator_fit_refuses_a_pass_that_is_on_in_reset():
-    table = regulator_table()
-    table["v(vout)"] = np.where(table["time"] < model.REG_RELEASE + 0.5e-6, 0.4, table["v(vout)"])
-    with pytest.raises(model.FitError, match="not held off in reset"):
-        model.fit_regulator(table)
-
-
-def test_regulator_fit_refuses_a_missing_ramp_done():
-    table = regulator_table()
-    table["v(ramp_done)"] = np.zeros_like(table["time"])
-    with pytest.raises(model.FitError, match="ramp_done"):
-        model.fit_regulator(table)
-
-
-def test_missing_regulator_table_fails(tmp_path):
-    with pytest.raises(waves.WaveError, match="no waveform file"):
-        model.read_regulator(tmp_path / "regulator.txt")
-
-
-def test_garbled_regulator_table_fails(tmp_path):
-    path = tmp_path / "regulator.txt"
-    write_table(path, regulator_table())
-    lines = path.read_text().split("\n")
-    lines[500] = lines[500].replace("e", "x", 1)
-    path.write_text("\n".join(lines))
-    with pytest.raises(waves.WaveError, match="garbled"):
-        model.read_regulator(path)
-
-
-def test_regulator_table_without_ramp_done_fails(tmp_path):
-    path = tmp_path / "regulator.txt"
-    table = regulator_table()
-    del table["v(ramp_done)"]
-    write_table(path, table)
-    with pytest.raises(waves.WaveError, match="lacks v\\(ramp_done\\)"):
-        model.read_regulator(path)

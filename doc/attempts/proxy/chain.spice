@@ -25,8 +25,8 @@ rref  vrefs vref 10k
 
 xlim  vrect vref ibl 0 lim
 xbias vrect ibl ibo ibp 0 bias
-xldo  vrect vref ibo rail_low vout ramp_done 0 ldo
-xpor  vrect vref ibp vout ramp_done rail_low por_n 0 por
+xldo  vrect vref ibo vout 0 ldo
+xpor  vrect vref ibp vout por_n 0 por
 
 * always-on domain behind por_n, as in cold_start
 rload vout nload 11k

@@ -3,8 +3,9 @@
 ## 1 Design
 
 Attempt 5's regulator and POR (doc/attempts/ldo_startup_5.md) with the cause of its fast-corner
-hiccup addressed. The cell is cells/ldo.spice; the POR is attempt 5's with every inner node of its
-two res_xhigh_po dividers bounded by an off pfet's drain diode (design review DR31).
+hiccup addressed. The cells are doc/attempts/ldo_startup_6/ldo.spice and por.spice; the POR is
+attempt 5's with every inner node of its two res_xhigh_po dividers bounded by an off pfet's drain
+diode (design review DR31).
 
 - **Ramp paused by a rail reset.** The ties of ss in reset (to vref while vout was low, to vss
   once it was charged) are gone. In reset the ramp's sink is opened and nothing else touches ss,
@@ -38,7 +39,7 @@ doc/failures.rst, section 2.
 | 6c | 6b, linear limit (40 x the excess) into the follower's source | fast: 830 uA kick at each release, two rail resets; chain at fast 2.2 mA, vout 1.42 V (2.34) |
 | 6d | 6c, follower drain limit, replica sink 4 x ibo | iq 11.94 uA at tt, vout_10ua 1.259 V at fast (2.37) |
 | 6e, 6f | follower source tied to the pass gate, drain cut in reset and limited after it | pass gate falling at 30 V/us, chain at fast 1.47 V (2.35, 2.36, 2.38) |
-| 6g | attempt 5 with pause, latch and the linear limit into the follower's source | taken |
+| 6g | attempt 5 with pause, latch and the linear limit into the follower's source | the attempt's design, not taken (section 3) |
 
 Figures of 6g in these runs:
 
@@ -59,7 +60,45 @@ a latch does there; the transient benches start it from the bias's power-up, whe
 
 ## 3 Outcome
 
-Taken. The sign-off figures on the extracted core are in the README, section 1. At fast one rail
-reset remains at the first release: the pass reaches about 240 uA for 0.2 us while the limiter's
-shunt still carries 455 uA under a 1.5 V rail (DR27), and the rail falls under the POR's falling
-threshold once. The first spike of each release is faster than the limit (2.34).
+Not taken. The product's cells, benches, model and configuration stay as they were before the
+attempt (the first regulator and POR; README, section 1). This attempt's regulator and POR are
+kept in doc/attempts/ldo_startup_6/ with the cold-start post script that printed its start
+figures; the benches, the model fitted through the sequence and the configuration are those of
+commit 5789df2.
+
+On the sign-off benches (`signoff sim` on commit 74004c8 for the cold start and the model, and attempt 6's CI run on
+commit 5789df2 for the chain rows; extracted core) it met every start row
+for the first time:
+
+| Row or figure                               | tt     | slow   | fast   | Limit          |
+|---------------------------------------------|--------|--------|--------|----------------|
+| vout_release (V)                            | 1.2314 | 1.2261 | 1.2374 | 1.152 to 1.248 |
+| vout_end, 0.8 us after the release (V)      | 1.1846 | 1.1664 | 1.2052 | 1.152 to 1.248 |
+| vout_peak (V)                               | 1.2001 | 1.2001 | 1.2360 | <= 1.248       |
+| vout_dip (V)                                | 1.149  | 1.116  | 1.191  | >= 1.0         |
+| vout (V)                                    | 1.1906 | 1.1746 | 1.2086 | 1.152 to 1.248 |
+| start (us)                                  | 0.449  | 0.731  | 0.091  | <= 1.5         |
+| release / ramp_done, cold start (us)        | 3.68 / 3.38 | 6.61 / 5.62 | 2.49 / 2.46 | |
+| rail resets after the first release         | 0      | 0      | 1      | 0 asked        |
+| inrush over 10 ns windows (uA)              | 231    | 155    | 613    | about 150 asked |
+| ramp from 0.4 to 1.0 V (V/us)               | 0.481  | 0.294  | 0.594  | 0.3 to 0.7 asked |
+| shunt current under a 1.5 V rail (uA)       | 465    | 451    | 455    |                |
+| model_vrect (%) / model_vout (V)            | 0.21 / 1.190 | 0.04 / 1.179 | 0.51 / 1.205 | |
+
+ldo_pm was 52.6 degrees or more, undershoot 109 mV at most, vout_10ua 1.203 to 1.239 V, the
+brownout row 1.160 V at slow, bias_start 0.195 uA at least and iq 10.92 uA (`signoff sim` on the
+schematic). Its CI run (commit 5789df2) also met vout_mismatch over its 20 slow samples
+(1.160 to 1.189 V).
+
+It was not taken for two reasons:
+
+1. In that CI run 5 of the 60 POR mismatch samples missed por_release_mismatch or
+   por_hyst_mismatch (doc/failures.rst 2.39). These rows are met by the product.
+2. The whole-circuit benches carry 153 transistors instead of 75 and cost about 1.6 times as
+   much a simulated microsecond; the whole CI run is estimated at 11,000 to 14,000 CPU-s,
+   over the 10,000 allowed (doc/failures.rst 2.40, design review DR22).
+
+Beyond these, one rail reset remains at fast (the limiter's lagging shunt, DR27), the slow ramp is
+2 % under 0.3 V/us, and at 1 mV/us the brown-out bench left vout at 1.136 V at slow when por_n fell
+(1.191 V with the first regulator). `make range` and `make rf-gap` were started on it and
+stopped unfinished.
