@@ -176,7 +176,7 @@ table gives the timing figures of run J at each corner.
 The regulator does not yet hold vout in its window through a cold start
 from 0 V: the OTA turns the pass on late and vout overshoots before the
 loop closes, so por_n releases on the overshoot (1.41 to 1.43 V), and at
-slow the regulator has not started within the 4 us bench. Five attempts at
+slow the regulator has not started within the 4 us bench. Six attempts at
 a fix are recorded in doc/attempts; none was taken. A start from a charged
 output, as in the chain, releases and regulates at every corner. After an
 RF gap the released output is held for the ride-through above; when the

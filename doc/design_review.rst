@@ -188,7 +188,7 @@ its figures are in the README, section 4.
        (doc/attempts/ldo_startup_2.md to _4.md).
        None was taken. The POR's hold inverter now runs from the rail, so
        por_n no longer rises with vout at 0.74 to 0.94 V in the +6 dBm cold
-       start. Open after five attempts: vout at the cold-start release
+       start. Open after six attempts: vout at the cold-start release
        (1.42 to 1.43 V, none within 4 us at slow), the chain's highest
        vout at typical and fast, vout at the end of the cold start, and
        the +6 dBm cold start, which now releases on a 1.54 to 1.57 V
@@ -197,6 +197,9 @@ its figures are in the README, section 4.
        extracted core, but released at 1.305 V at fast, and its sign-off
        run failed on POR mismatch samples that did not run, the model
        bench and CI time; it was not taken (doc/attempts/ldo_startup_5.md).
+       Attempt 6 met every start row at every corner but lost 5 of 60 POR
+       mismatch samples and would take CI over its CPU budget; it was not
+       taken either (doc/attempts/ldo_startup_6.md, DR25 to DR32).
      - Rows vout_release and vout_end (cold_start at every corner),
        vout_peak, vout_dip and vout_mismatch (chain), brownout; `make range`
        adds the chain at +3 and +6 dBm and a +6 dBm cold start.

@@ -31,8 +31,9 @@ over the corners, start-up and reset timing, the quiescent budget, the layout an
 ## 1 Results
 
 The table gives every row as the last whole sign-off run measured it: `bash .ci/run` on a clean
-clone with an empty HOME (run J, section 6), which drew and extracted the core and ran `signoff run` on
-`signoff/core.toml` and `signoff/leprect.toml`. In every row of `leprect.toml` the core (rect and
+clone with an empty HOME (run M, section 6), which drew and extracted the core and ran `signoff run` on
+`signoff/core.toml` and `signoff/leprect.toml`. Run M is of commit 6c1388d, whose product files
+are those of runs J and K, and gave the same values to the digits of the table. In every row of `leprect.toml` the core (rect and
 lim) is the extracted layout, as Magic extracts it with capacitance only and with each
 transistor's fingers merged into one device (`make extract`); bias, ldo and por are schematics,
 with junction areas and estimated wire loads. signoff's own table labels these rows "met on the
@@ -40,7 +41,10 @@ schematic". The rows model_vrect, model_vout and model_rail6 come from the Veril
 in the same run at each corner to transistor runs on the extracted core (bench model). Corners
 are tt (27 C), slow (ss, -20 C, high R and C) and fast (ff, 85 C, low R and C). Only SIGNOFF PASS is signed off:
 `core.toml` ends SIGNOFF PASS, and `leprect.toml` ends SIGNOFF OPEN, with the rows marked missed
-standing in `signoff/pending` with their reasons. The last nine rows are the project's own.
+standing in `signoff/pending` with their reasons. The last nine rows are the project's own. Start-up
+attempt 6 (doc/attempts/ldo_startup_6.md) met the three missed start rows at every corner and was
+not taken, because 5 of its 60 POR mismatch samples missed and its whole-circuit benches would take
+CI over its CPU budget (section 4.3).
 
 | Row | Limit | tt | slow | fast | Status |
 |-----|-------|----|------|------|--------|
@@ -62,8 +66,8 @@ standing in `signoff/pending` with their reasons. The last nine rows are the pro
 | model_vrect, model against transistors, rail at 0 dBm and 100 uA (%) | <= 5 | 0.21 | 0.04 | 0.50 | met (model) |
 | pce_stretch (%) | >= 28 | 48.58 | | | met (stretch) |
 | vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.197 | | | met (stretch) |
-| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.426 | no release in 4 us | 1.413 | **missed** after five recorded attempts (doc/attempts/ldo_startup_*.md), pending |
-| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.258 | 1.235 | 1.336 | **missed** at tt and fast after five recorded attempts, pending |
+| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.426 | no release in 4 us | 1.413 | **missed** after six recorded attempts (doc/attempts/ldo_startup_*.md), pending |
+| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.258 | 1.235 | 1.336 | **missed** at tt and fast after six recorded attempts, pending |
 | vout_dip, lowest vout in the chain after the release (V) | >= 1.0 | 1.180 | 1.151 | 1.200 | met |
 | vout_end, vout at the end of the 0 dBm cold start (V) | 1.152 to 1.248 | 1.185 | 0.240 (no release) | 1.212 | **missed** at slow, pending |
 | vout_10ua, vout at 10 uA before the load step (V) | 1.152 to 1.248 | 1.220 | 1.215 | 1.241 | met |
@@ -160,7 +164,7 @@ clean-clone CI run of section 1; the make targets were run once on the same comm
 | DR14 | LVS of the core with no well diodes | match | | | run J, `signoff/core.toml` |
 | DR15 | model against transistors, rail at 0 dBm and 100 uA (%) | 0.21 | 0.04 | 0.50 | run J, model (row model_vrect) |
 | DR15 | model's highest rail in its +6 dBm cold start (V) | 1.736 | 1.710 | 1.759 | run J, model (row model_rail6) |
-| DR16 | CPU time of run K, the timed clean-clone run of this commit (s) | 8,538 | | | run K (section 6) |
+| DR16 | CPU time of run M, the timed clean-clone run of the present design (s) | 9,337 | | | run M (section 6; 8,538 in run K) |
 | DR17, DR20 | rail when por_n falls at 1.1 V/us, 100 uA (V) | 1.309 | 1.305 | 1.316 | run J, brownout |
 | DR17, DR20 | lowest vout until por_n falls, 1.1 V/us (V) | 1.173 | 1.159 | 1.189 | run J, brownout (row brownout) |
 | DR21 | bias reference 1 us after a 10 us dip of the rail to 0.5 V (uA) | 0.273 | 0.222 | 0.349 | run J, bias_start (row bias_start) |
@@ -210,6 +214,28 @@ The figures for DR1, DR2 and DR11 come from the ldo_dc bench with the rail swept
 1.95 V ceiling, so the limiter's shunt carries the excess there. DR11 is only partly closed: at
 fast and no load the low-Vt follower still leaks against its 1.25 uA pull-up, the pass gate
 stays 0.163 V under the rail, and vout rises to 1.31 V. No row reads vout at no load.
+
+### 4.3 Runs of start-up attempt 6
+
+The fourth review's findings (DR25 to DR32) were worked on start-up attempt 6
+(doc/attempts/ldo_startup_6.md), which was not taken, so these figures are of that attempt and
+not of the product. They come from `signoff sim` runs on commit 74004c8 (cold start and model, on
+the extracted core) and from the CI run of commit 5789df2, which held the attempt and was stopped
+once its POR mismatch rows had failed (chain, por, iq).
+
+| Finding | Figure | tt | slow | fast | Run |
+|---------|--------|----|------|------|-----|
+| DR25 | vout at the POR release, 0 dBm cold start (V) | 1.231 | 1.226 | 1.237 | `signoff sim` cold_start |
+| DR25 | rail resets after the first release | 0 | 0 | 1 | `signoff sim` cold_start (post script) |
+| DR25, DR28 | inrush, 200 pF times the steepest rise of vout over 10 ns before the release (uA) | 231 | 155 | 613 | `signoff sim` cold_start (post script) |
+| DR26 | ramp_done set / por_n released (us) | 3.38 / 3.68 | 5.62 / 6.61 | 2.46 / 2.49 | `signoff sim` cold_start (post script) |
+| DR27 | highest shunt current below a 1.5 V rail (uA) | 465 | 451 | 455 | `signoff sim` cold_start |
+| DR28 | vout ramp from 0.4 to 1.0 V (V/us) | 0.481 | 0.294 | 0.594 | `signoff sim` cold_start (post script) |
+| DR29 | lowest vout after the release, chain (V) | 1.149 | 1.116 | 1.191 | CI run of 5789df2, chain |
+| DR30 | iq at 1.45 V from a transient (uA) | 10.92 | | | CI run of 5789df2, iq |
+| DR31 | POR release over 20 mismatch samples (V) | 1.407 to 1.431, one sample with no figure | 1.418 to 1.594 | 1.421 to 1.453 | CI run of 5789df2, por; 5 of 60 samples missed |
+| DR31 | highest divider node in the por bench (V) | 1.272 | 1.272 | 1.272 | CI run of 5789df2, por |
+| DR32 | model_vrect (%) / model_vout (V) / model_rail6 (V) | 0.21 / 1.190 / 1.739 | 0.04 / 1.179 / 1.713 | 0.51 / 1.205 / 1.762 | `signoff sim` model |
 
 ## 5 Recorded runs
 
@@ -340,39 +366,35 @@ second release at 1.157, 1.216 and 1.140 V.
 
 ## 6 CI time
 
-Run K (`bash .ci/run` on a clean clone of commit 96c7b9d with an empty HOME, on this machine's
-8 cores, with nothing else running) took 1,714 s of wall time and 8,538 s of CPU (8,478 s user
-and 60 s system), pytest, the layout, the extraction and both configurations included. It ended
-SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `leprect.toml`, with every value of
-`leprect.toml` equal to run J's. The clone of run K had no copy of the locked limits beside it,
-so its lock item was not applicable; run J, on the code of the same commit (3979202, whose
-product files are those of 96c7b9d) with the locked limits beside the clone, passed its lock
-item (2 of 2 in `leprect.toml`). Run J's own time, 2,462 s of wall and 10,305 s of CPU, is not a
-figure of the design: `make rf-gap`, `make brownout` and `make range` ran beside it on the same
-cores and stretched every run. Run H, before the bias start-up of DR21, the second event of
-bias_start and the brownout bench at 1.1 V/us, took 8,862 s. The CPU time varies by several per
-cent from run to run on this machine, so the margin to 10,000 s is about 10 to 15 %.
+Run M (`bash .ci/run` on a clean clone of commit 6c1388d beside the shared folder, with an empty
+HOME, on this machine's 8 cores with nothing else running) took 1,742 s of wall time and 9,337 s of
+CPU (9,289 s user and 48 s system), pytest, the layout, the extraction and both configurations
+included. It exited 0, ended SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `leprect.toml`, with
+both planted faults caught and the lock item passed (2 of 2). Its product files are those of run K
+(8,538 CPU-s on commit 96c7b9d), so the difference of 9 % is the machine's: every chain run took
+218 s against 179 s. The margin to 10,000 CPU-s is therefore under 10 %. Start-up attempt 6,
+with twice the transistors in the whole-circuit benches, is estimated at 11,000 to 14,000 CPU-s
+(doc/failures.rst 2.40).
 
-The CPU time of each bench in run K is taken as the sum of its runs' wall times (one ngspice
+The CPU time of each bench in run M is taken as the sum of its runs' wall times (one ngspice
 thread a run), from the times of each run's files.
 
 | Bench | Runs | CPU (s) | Each (s) |
 |-------|------|---------|----------|
-| chain | 24 | 4,294 | 179 |
-| cold_start | 3 | 1,981 | 660 |
-| clamp | 3 | 602 | 201 |
-| model | 3 | 262 | 87 |
-| pce_core (core.toml) | 3 | 247 | 82 |
-| por | 63 | 244 | 4 |
-| pce | 3 | 150 | 50 |
-| brownout (1.1 V/us) | 3 | 100 | 33 |
-| ldo_step | 3 | 24 | 8 |
+| chain | 24 | 5,239 | 218 |
+| cold_start | 3 | 1,884 | 628 |
+| clamp | 3 | 622 | 207 |
+| model (transistor runs inside it) | 3 | about 310 | about 103 |
+| por | 63 | 282 | 4 |
+| pce_core (core.toml) | 3 | 207 | 69 |
+| pce | 3 | 162 | 54 |
+| brownout (1.1 V/us) | 3 | 113 | 38 |
+| ldo_step | 3 | 26 | 9 |
 | lim_loop | 12 | 12 | 1 |
-| ldo_loop | 6 | 6 | 1 |
+| ldo_loop | 6 | 8 | 1 |
 | bias_start (both events) | 3 | 5 | 2 |
-| iq | 1 | 2 | 2 |
+| iq | 1 | 3 | 3 |
 
-The slow cold start, the longest run, took 686 s (tt and fast 648 s each). DRC took 77 s, LVS 12 s and
-extraction 12 s; the faults of `leprect.toml` took 215 s of wall time, the divider fault's
-rebuild of the layout and extraction included, and the fault of `core.toml` 16 s. On two cores
-the same work would take about 71 minutes of the 120 that CI allows.
+DRC took 53 s and the core's own row 77 s; the faults of `leprect.toml` took 166 s of wall time,
+the divider fault's rebuild of the layout and extraction included, and the fault of `core.toml`
+10 s. On two cores the same work would take about 78 minutes of the 120 that CI allows.
