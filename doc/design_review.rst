@@ -441,9 +441,9 @@ rows had failed.
        the regulator's fb; every por sample then ran, but in its CI run 5
        of the 60 samples missed their rows: releases at 1.453 V (fast),
        1.543 and 1.594 V (slow), a hysteresis of 26.7 mV (tt), and one tt
-       sample with no figure. Rerun alone with more nodes saved, the slow
-       sample released at 1.432 V; the cause was not traced
-       (doc/failures.rst 2.39).
+       sample with no figure. In slow sample 15 the release kick of the
+       pass gate drags oa to -1.1 V through the follower's gate-source
+       capacitance and the pass turns fully on (doc/failures.rst 2.39).
      - Rows por_release_mismatch and por_hyst_mismatch, 60 samples.
    * - DR32
      - The model's fit read the reset as dropout and the compiled model

@@ -314,10 +314,15 @@ doc/attempts/ldo_startup_6/, not the product's regulator.
    1.594 V (slow, samples 18 and 15), a hysteresis of 26.7 mV (tt, sample
    1), and no figure at tt, sample 11, whose log holds nine error lines.
    Every sample ran, and no divider node left 0 to 1.31 V, so the bounds of
-   DR31 held. Slow sample 15, rerun alone from the same netlist with the
-   regulator's nodes saved and a start-up file without ng_nomodcheck,
-   released at 1.432 V with 58 mV of hysteresis, so the miss depends on how
-   the run starts; the cause was not traced. The attempt was not taken.
+   DR31 held. Slow sample 15, rerun under signoff's start-up file with the
+   regulator's nodes saved, shows the cause: in reset oa rests at 0.13 to
+   0.25 V, the replica's foot with this sample's draw, and at the release
+   the falling pass gate drags oa through the follower's gate-source
+   capacitance to -1.1 V; the pass turns fully on, vout reaches 1.46 V in
+   about a microsecond and the bench's rail 1.59 V. It is the kick of 2.34
+   running away, because oa is a high-impedance node while the follower's
+   source swings. With ngspice's model checks on (signoff turns them off)
+   the same sample released at 1.432 V. The attempt was not taken.
 
 2.40 Whole-circuit runs twice as large
    The start sequence takes the regulator from 12 to 66 transistors and

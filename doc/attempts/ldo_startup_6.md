@@ -93,7 +93,9 @@ schematic). Its CI run (commit 5789df2) also met vout_mismatch over its 20 slow 
 It was not taken for two reasons:
 
 1. In that CI run 5 of the 60 POR mismatch samples missed por_release_mismatch or
-   por_hyst_mismatch (doc/failures.rst 2.39). These rows are met by the product.
+   por_hyst_mismatch (doc/failures.rst 2.39): in the worst, the release kick drags oa to -1.1 V
+   through the follower's gate-source capacitance and the pass turns fully on. These rows are met
+   by the product.
 2. The whole-circuit benches carry 153 transistors instead of 75 and cost about 1.6 times as
    much a simulated microsecond; the whole CI run is estimated at 11,000 to 14,000 CPU-s,
    over the 10,000 allowed (doc/failures.rst 2.40, design review DR22).
