@@ -27,9 +27,9 @@ a `signoff sim` run of the schematic (10.76 uA for attempt 5).
 ## 2 How it was run
 
 Every variant ran the 0 dBm cold start and the chain on the extracted core with the regulator's
-inner nodes saved (build/dev, decks equal to benches/cold_start.spice and benches/chain.spice
-with more saves), 3 us long for the cold start. No proxy was used: attempt 5's Norton-rail proxy
-did not show the hiccup. The variants below were not taken; each failure is a note of
+inner nodes saved (scratch decks, not kept, equal to benches/cold_start.spice and
+benches/chain.spice with more nodes saved), 3 us long for the cold start. No proxy was used: attempt 5's Norton-rail proxy
+did not show the hiccup. The variants 6a to 6f were set aside; each failure is a note of
 doc/failures.rst, section 2.
 
 | Variant | What changed from attempt 5 | Outcome |
@@ -38,7 +38,7 @@ doc/failures.rst, section 2.
 | 6b | 6a, OTA tail off in reset, no switch at its output | fast: 547 uA at the second release, one rail reset; tt as 6a |
 | 6c | 6b, linear limit (40 x the excess) into the follower's source | fast: 830 uA kick at each release, two rail resets; chain at fast 2.2 mA, vout 1.42 V (2.34) |
 | 6d | 6c, follower drain limit, replica sink 4 x ibo | iq 11.94 uA at tt, vout_10ua 1.259 V at fast (2.37) |
-| 6e, 6f | follower source tied to the pass gate, drain cut in reset and limited after it | pass gate falling at 30 V/us, chain at fast 1.47 V (2.35, 2.36, 2.38) |
+| 6e, 6f | follower source tied to the pass gate, drain cut in reset and limited after it | pass gate falling at 30 V/us, chain at fast 1.47 to 1.54 V (2.35, 2.36, 2.38) |
 | 6g | attempt 5 with pause, latch and the linear limit into the follower's source | the attempt's design, not taken (section 3) |
 
 Figures of 6g in these runs:
