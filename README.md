@@ -146,8 +146,9 @@ The design review's findings, their fixes and their coverage are in `doc/design_
 
 The runs below cover the findings of the review of the layout, start-up and model plan (DR12 to
 DR17), those of the review of the start sequence that the present design answers (DR20, DR21,
-DR23), and repeat two of the first review's runs on the extracted core. "Run J" is the
-clean-clone CI run of section 1; the make targets were run once on the same commit.
+DR23), and repeat two of the first review's runs on the extracted core. "Run J" is a
+clean-clone CI run of the product files of section 1 (run M gave the same values); the make
+targets were run once on the same commit.
 
 | Finding | Figure | tt | slow | fast | Run |
 |---------|--------|----|------|------|-----|
@@ -231,7 +232,7 @@ once its POR mismatch rows had failed (chain, por, iq).
 | DR26 | ramp_done set / por_n released (us) | 3.38 / 3.68 | 5.62 / 6.61 | 2.46 / 2.49 | `signoff sim` cold_start (post script) |
 | DR27 | highest shunt current below a 1.5 V rail (uA) | 465 | 451 | 455 | `signoff sim` cold_start |
 | DR28 | vout ramp from 0.4 to 1.0 V (V/us) | 0.481 | 0.294 | 0.594 | `signoff sim` cold_start (post script) |
-| DR29 | lowest vout after the release, chain (V) | 1.149 | 1.116 | 1.191 | CI run of 5789df2, chain |
+| DR29 | lowest vout after the release, chain, extracted core (V) | 1.149 | 1.116 | 1.191 | CI run of 5789df2, chain |
 | DR30 | iq at 1.45 V from a transient (uA) | 10.92 | | | CI run of 5789df2, iq |
 | DR31 | POR release over 20 mismatch samples (V) | 1.407 to 1.431, one sample with no figure | 1.418 to 1.594 | 1.421 to 1.453 | CI run of 5789df2, por; 5 of 60 samples missed |
 | DR31 | highest divider node in the por bench (V) | 1.272 | 1.272 | 1.272 | CI run of 5789df2, por |
@@ -371,8 +372,8 @@ HOME, on this machine's 8 cores with nothing else running) took 1,742 s of wall 
 CPU (9,289 s user and 48 s system), pytest, the layout, the extraction and both configurations
 included. It exited 0, ended SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `leprect.toml`, with
 both planted faults caught and the lock item passed (2 of 2). Its product files are those of run K
-(8,538 CPU-s on commit 96c7b9d), so the difference of 9 % is the machine's: every chain run took
-218 s against 179 s. The margin to 10,000 CPU-s is therefore under 10 %. Start-up attempt 6,
+(8,538 CPU-s on commit 96c7b9d), so the difference of 9 % is the machine's: a chain run took
+218 s on average against 179 s. The margin to 10,000 CPU-s is therefore under 10 %. Start-up attempt 6,
 with twice the transistors in the whole-circuit benches, is estimated at 11,000 to 14,000 CPU-s
 (doc/failures.rst 2.40).
 
