@@ -373,7 +373,10 @@ CPU (9,289 s user and 48 s system), pytest, the layout, the extraction and both 
 included. It exited 0, ended SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `leprect.toml`, with
 both planted faults caught and the lock item passed (2 of 2). Its product files are those of run K
 (8,538 CPU-s on commit 96c7b9d), so the difference of 9 % is the machine's: a chain run took
-218 s on average against 179 s. The margin to 10,000 CPU-s is therefore under 10 %. Start-up attempt 6,
+218 s on average against 179 s. Run N, the same on commit 45bb2d1, whose later commits change
+docs only, took 1,567 s of wall time and 8,277 s of CPU (8,238 s user and 39 s system) with the
+same verdicts and the same table of values, so two runs of one design differ by 11 % here. The
+margin to 10,000 CPU-s is therefore 7 to 17 %. Start-up attempt 6,
 with twice the transistors in the whole-circuit benches, is estimated at 11,000 to 14,000 CPU-s
 (doc/failures.rst 2.40).
 
