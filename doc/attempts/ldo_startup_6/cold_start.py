@@ -3,7 +3,12 @@
 # ==============================================================================
 """Reads the cold-start bench's waveforms and prints the start sequence's figures.
 
-Usage: python3 -m leprect.cold_start [WAVE_FILE]   (default $SIGNOFF_DIR/cold_start.txt)
+Usage: python3 doc/attempts/ldo_startup_6/cold_start.py WAVE_FILE
+
+In commit 5789df2 this was leprect/cold_start.py, the post script of the
+cold_start bench, which read $SIGNOFF_DIR/cold_start.txt. The product's
+cold_start bench writes no rail_low or ramp_done, so it is kept here with
+the attempt's cells.
 
 inrush_ua is 200 pF times the steepest rise of vout before por_n rises,
 each slope taken over 10 ns so that the RF ripple and single time steps do
