@@ -3,7 +3,7 @@
 # ==============================================================================
 """Reads the cold-start bench's waveforms and prints the start sequence's figures.
 
-Usage: python3 doc/attempts/ldo_startup_6/cold_start.py WAVE_FILE
+Usage, from the project root: PYTHONPATH=. python3 doc/attempts/ldo_startup_6/cold_start.py WAVE_FILE
 
 In commit 5789df2 this was leprect/cold_start.py, the post script of the
 cold_start bench, which read $SIGNOFF_DIR/cold_start.txt. The product's
