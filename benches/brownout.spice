@@ -33,7 +33,7 @@ vrefs vrefs 0 {vref}
 rref  vrefs vref 10k
 
 xbias vrect ibl ibo ibp 0 bias
-xldo  vrect vref ibo vout 0 ldo
+xldo  vrect vref ibo fb fb vout 0 ldo
 xpor  vrect vref ibp vout por_n 0 por
 
 * limiter client of the bias, its own diode

@@ -15,7 +15,7 @@ vrefs vrefs 0 {vref}
 rref  vrefs vref 10k
 
 xbias vrect ibl ibo ibp 0 bias
-xldo  vrect vref ibo vout 0 ldo
+xldo  vrect vref ibo fb fb vout 0 ldo
 
 * limiter and power-on reset clients of the bias, their own diodes
 xmlim ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08

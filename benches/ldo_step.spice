@@ -28,7 +28,7 @@ rref  vrefs vref 10k
 
 xcore rfp rfn vrect vref ibl 0 core
 xbias vrect ibl ibo ibp 0 bias
-xldo  vrect vref ibo vout 0 ldo
+xldo  vrect vref ibo fb fb vout 0 ldo
 
 * power-on reset client of the bias, its own diode
 xmpor ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08

@@ -21,7 +21,11 @@
 * uA through the follower, and a rail fed through the rectifier's output
 * resistance then settles near 1.05 V with the regulator held in dropout.
 
-.subckt ldo vrect vref ibo vout vss
+* fb, the divider tap, and fbin, the OTA's feedback input, are joined
+* outside the cell, so that ldo_loop can open the loop at the only gate on
+* the tap.
+
+.subckt ldo vrect vref ibo fb fbin vout vss
 
 * ---------------------------------------------------------------- bias input
 
@@ -36,7 +40,7 @@ xmfr bal  bal  sx    sx    sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 nf=20 ad=20.3
 
 * ---------------------------------------------------------------- OTA
 
-xm1  mir  fb   tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ regular Vt keeps tail low for headroom
+xm1  mir  fbin tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ regular Vt keeps tail low for headroom
 xm2  oa   vref tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ matched to xm1
 xma  mir  mir  vrect vrect sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L, mirror matching
 xmo  oa   mir  vrect vrect sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xma

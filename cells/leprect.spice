@@ -10,6 +10,6 @@
 .subckt leprect rfp rfn vref vrect vout por_n vss
 xcore rfp   rfn vrect vref ibl vss         core
 xbias vrect ibl ibo   ibp  vss             bias
-xldo  vrect vref ibo  vout vss             ldo
+xldo  vrect vref ibo  fb   fb   vout vss   ldo
 xpor  vrect vref ibp  vout por_n vss       por
 .ends leprect

@@ -339,6 +339,22 @@ doc/attempts/ldo_startup_6/, not the product's regulator.
    little: the step control, not the largest step, sets the time points.
 
 
+2.41 Loop gain read through the reference
+   ldo_loop took T = v(fb)/(v(vref) - v(fb)) with its stimulus on the
+   regulator's own reference. That is the loop gain only if vref and fb
+   reach the loop as a pure difference, but fb also drives the follower's
+   pull-up, a copy of the OTA's mirror, which vref does not. At slow and
+   100 uA the formula read 67.3 degrees where the loop, opened between fb
+   and the gate of xm1, had 30.5 on a rail held at 1.45 V and 28.5 on a
+   rail held by the limiter on 0.3 mA. The bench now opens the loop there
+   and combines a voltage and a current injection (Middlebrook's double
+   injection), on both rails, at 0 and 100 uA. A break at the pass gate
+   gives the same margins to 0.01 degree on the held rail. On the
+   limiter-held rail it reads 6 to 11 degrees lower at 100 uA, because it
+   also opens the path by which the pass gate rides the rail (the pass's
+   current moves the rail, and xcc and the follower carry the rail to the
+   pass gate), which does not pass through fb.
+
 3. Power-on reset
 =================
 

@@ -248,11 +248,11 @@ def regulator(folder, header, netlist):
 vrefs vrefs 0 {VREF_V}
 rref vrefs vref 10k
 xbias vrect ibl ibo ibp 0 bias
-xldo vrect vref ibo vout 0 ldo
+xldo vrect vref ibo fb fb vout 0 ldo
 xpor vrect vref ibp vout por_n 0 por
 vibl ibl 0 0
 iload vout 0 0
-.nodeset v(vout)=1.2 v(xldo.fb)=0.6"""
+.nodeset v(vout)=1.2 v(fb)=0.6"""
     control = """op
 let idraw = -i(vrail) - i(vibl)
 wrdata quiet.txt v(vout) idraw
@@ -287,7 +287,7 @@ rrail vs vrect 10
 vrefs vrefs 0 {VREF_V}
 rref vrefs vref 10k
 xbias vrect ibl ibo ibp 0 bias
-xldo vrect vref ibo vout 0 ldo
+xldo vrect vref ibo fb fb vout 0 ldo
 xpor vrect vref ibp vout por_n 0 por
 xmlim ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
 rload vout nload 12k

@@ -126,11 +126,11 @@ vrail vrect 0 1.45
 vrefs vrefs 0 {model.VREF_V}
 rref vrefs vref 10k
 xbias vrect ibl ibo ibp 0 bias
-xldo vrect vref ibo vout 0 ldo
+xldo vrect vref ibo fb fb vout 0 ldo
 vibl ibl 0 0
 xmpor ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
 iload vout 0 0
-.nodeset v(vout)=1.2 v(xldo.fb)=0.6
+.nodeset v(vout)=1.2 v(fb)=0.6
 .control
 set num_threads=1
 set wr_singlescale
