@@ -355,6 +355,39 @@ doc/attempts/ldo_startup_6/, not the product's regulator.
    current moves the rail, and xcc and the follower carry the rail to the
    pass gate), which does not pass through fb.
 
+2.42 Phase margin at full load
+   With the loop opened at fb (2.41), the first regulator had 35.7, 28.4
+   and 41.9 degrees at 100 uA on the limiter-held rail (tt, slow, fast) and
+   49.1 at tt with no load. At the 1.2 to 1.65 MHz crossover the lag zero
+   near 360 kHz had not returned its phase, the follower's 1.25 uA into the
+   1080 um pass gate put a pole near crossover, and the pull-up, a copy of
+   the OTA's mirror, carried fb onto the pass gate around the lag network:
+   the same 1.25 uA from a fixed bias gave 41.0 instead of 28.5 degrees at
+   slow. The pull-up is now seven units biased from ibo and one unit copied
+   from the mirror (2.6 uA at balance), the lag network 160 kohm and 4.2 pF
+   (zero near 230 kHz), and the replica's sink 3.5 x ibo, which keeps bal
+   stiff at no load, where the crossover falls inside the lag network's
+   band. ldo_pm is 53.9 to 83.5 degrees over the corners and 50.5 at the
+   worst crossing (ss, -20 C, low resistors and capacitors, 100 uA); iq
+   rose from 8.95 to 11.53 uA. A break at the pass gate gives the same
+   margins on the held rail and 38.9 to 40.8 degrees at 100 uA on the
+   limiter-held rail (2.41).
+
+2.43 Pull-up from the fixed bias alone
+   With all of the pull-up biased from ibo (12 units, 3 uA) ldo_pm was 54
+   degrees or more, but after the chain's release at slow the OTA had to
+   slew the larger lag capacitor by about 0.25 V before the pass carried
+   the load, and vout had not recovered by the end of the run: vout_v read
+   1.172 V, and 1.148 V in slow mismatch sample 9, under the window. The
+   unit copied from the mirror turns off as fb falls and lets the follower
+   pull the pass gate down at once, and the tail, raised from 7 to 8.5 x ibo
+   with the balance resistor cut to 490 kohm so that the OTA's gain stays
+   near 15, slews the lag capacitor faster; the lowest vout_v of the 20 slow
+   samples is then 1.154 V. Each further unit copied from the mirror costs
+   about 1.5 degrees at the worst crossing. The release dip of the brown-out
+   bench at slow, a listed miss, fell from 0.944 to 0.896 V for the same
+   reason.
+
 3. Power-on reset
 =================
 
@@ -681,6 +714,18 @@ product's POR.
    load found the rail at -0.58 V, a false root, and no crossover was
    measured. With the low-Vt switch of that
    attempt the operating point was the regulating one at every corner.
+
+6.10 False roots in ldo_loop's limiter-held state
+   With the rail fed 0.3 mA and otherwise free, the operating point of
+   ldo_loop found false roots of the resistor model in some designs and
+   corners: the rail at -0.8 V, the lag node at 8e14 V, fb at -6e8 V, and
+   the POR's lower divider at -3 kV with vout above the rail. A rail pinned
+   near the knee instead found the limiter's amplifier at either rail. lag
+   and fb now carry off devices whose drain diodes bound them. The bench
+   holds the rail through 1 kohm to 1.6 V behind an inductor that opens at
+   AC, skips gmin stepping, runs the held rail after a reset, and fails a
+   run whose operating point does not regulate. The POR's divider nodes are
+   still unbounded.
 
 7. Model
 ========
