@@ -126,7 +126,7 @@ limiter pair's drains swapped fail LVS.
 The POR holds por_n low until the rail passes its rising threshold and
 vout is above its own threshold, and resets only when the rail falls below
 its falling threshold, so a sag of vout under load does not drop por_n. The
-table gives the timing figures of run J at each corner.
+table gives the timing figures of run O at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -138,9 +138,9 @@ table gives the timing figures of run J at each corner.
      - fast
      - Source
    * - Release and regulation after RF on, chain, 0 dBm (us)
-     - 0.174
-     - 0.547
-     - 0.319
+     - 0.172
+     - 0.155
+     - 0.277
      - extracted layout
    * - POR rising threshold (V)
      - 1.429
@@ -150,39 +150,39 @@ table gives the timing figures of run J at each corner.
    * - POR hysteresis (mV)
      - 54.6
      - 55.4
-     - 53.6
+     - 53.8
      - schematic
    * - vout when por_n releases, 0 dBm cold start from 0 V (V)
-     - 1.426
+     - 1.363
      - no release in 4 us
-     - 1.413
+     - 1.348
      - extracted layout
    * - Lowest vout on a 1.1 V/us rail fall until por_n falls (V)
-     - 1.173
-     - 1.159
-     - 1.189
+     - 1.180
+     - 1.164
+     - 1.193
      - schematic
    * - Ride-through: RF lost at 100 uA to por_n's fall, `make rf-gap` (us)
-     - 0.355
-     - 0.449
-     - 0.278
+     - 0.341
+     - 0.431
+     - 0.267
      - extracted layout
    * - vout at the release after a 5 us RF gap, `make rf-gap` (V)
-     - 1.407
-     - 1.202
-     - 1.477
+     - 1.351
+     - 1.176
+     - 1.444
      - extracted layout
 
 The regulator does not yet hold vout in its window through a cold start
 from 0 V: the OTA turns the pass on late and vout overshoots before the
-loop closes, so por_n releases on the overshoot (1.41 to 1.43 V), and at
+loop closes, so por_n releases on the overshoot (1.35 to 1.36 V), and at
 slow the regulator has not started within the 4 us bench. Six attempts at
 a fix are recorded in doc/attempts; none was taken. A start from a charged
 output, as in the chain, releases and regulates at every corner. After an
 RF gap the released output is held for the ride-through above; when the
 RF returns after a longer gap, the second release comes on the same
 overshoot at typical and fast. The two rf-gap rows are from `make rf-gap`
-on the commit of run J, one run a corner, outside the sign-off run.
+on the product files of run O, one run a corner, outside the sign-off run.
 
 .. image:: ../plots/chain_startup.png
    :width: 480
@@ -194,16 +194,15 @@ vout, por_n and the load current after RF on.
    :width: 420
 
 The POR's release and reset on a 3 mV/us rail ramp, from the model bench's
-POR runs (schematic, records R1).
+POR runs (schematic, records R2).
 
 6. Quiescent current
 ====================
 
 The rail draws the quiescent current below at 1.45 V with no load, besides
-the rectifier's own leakage. The total is row iq of run J; the split comes
-from the model bench's runs at typical (records R1), made before the bias
-start-up was re-armed from the loss of its reference, so the split sums to
-8.81 uA, 0.14 uA under the total; the records were not rerun.
+the rectifier's own leakage. The total is row iq of run O, a transient;
+the split comes from the model bench's DC runs at typical (records R2) and
+sums to 11.03 uA, 0.50 uA under the total.
 
 .. list-table::
    :header-rows: 1
@@ -213,21 +212,21 @@ start-up was re-armed from the loss of its reference, so the split sums to
      - Current (uA)
      - Source
    * - Bias, regulator (with its 2.4 Mohm divider) and POR
-     - 8.00
+     - 10.22
      - model bench, DC run of the schematics
    * - Limiter and its divider
      - 0.81
      - model bench, the clamp fitted to the DC sweep of the extracted core
    * - Total, row iq
-     - 8.95
-     - run J, iq bench
+     - 11.53
+     - run O, iq bench
 
 7. Regulation
 =============
 
 vout falls with load because the OTA's gain is set to about 15 by its
 balance resistor, so that the systematic offset vanishes at 100 uA. The
-table gives vout of the regulator's schematic on a 1.45 V rail (records R1).
+table gives vout of the regulator's schematic on a 1.45 V rail (records R2).
 
 .. list-table::
    :header-rows: 1
@@ -238,25 +237,25 @@ table gives vout of the regulator's schematic on a 1.45 V rail (records R1).
      - slow (V)
      - fast (V)
    * - 0
-     - 1.2390
-     - 1.2377
-     - 1.2674
+     - 1.2501
+     - 1.2503
+     - 1.2725
    * - 10
-     - 1.2183
-     - 1.2129
-     - 1.2345
+     - 1.2237
+     - 1.2186
+     - 1.2383
    * - 100
-     - 1.1969
-     - 1.1888
-     - 1.2107
+     - 1.1979
+     - 1.1884
+     - 1.2104
    * - 200
-     - 1.1898
-     - 1.1806
-     - 1.2028
+     - 1.1895
+     - 1.1774
+     - 1.2013
 
-With no load at the fast corner vout rests above the window (1.267 V), and
-the load is never off once por_n is high, so this sets no row; the window
-holds from 10 uA up.
+With no load vout rests above the window (1.250 V at typical and slow,
+1.273 V at fast), and the load is never off once por_n is high, so this
+sets no row; the window holds from 10 uA up.
 
 .. image:: ../plots/vout_load.png
    :width: 420
@@ -267,7 +266,7 @@ holds from 10 uA up.
 PCE into a held 1.45 V rail comes from the rectifier table that the model
 bench takes from held-rail RF runs of the extracted core; the rail and vout
 come from the model fitted at each corner, with 12 kohm on vout (100 uA at
-1.2 V). Both are from records R1.
+1.2 V). Both are from records R2.
 
 .. list-table::
    :header-rows: 1
@@ -285,17 +284,17 @@ come from the model fitted at each corner, with 12 kohm on vout (100 uA at
      - 28.6
      - 18.4
      - 33.1
-     - 0.771
-     - 0.970
-     - 0.768
-     - 0.544
+     - 0.746
+     - 0.943
+     - 0.743
+     - 0.522
    * - -3
      - 45.4
      - 39.1
      - 48.7
      - 1.699
      - 1.719
-     - 1.197
+     - 1.198
      - 1.189
    * - 0
      - 48.2
@@ -303,7 +302,7 @@ come from the model fitted at each corner, with 12 kohm on vout (100 uA at
      - 50.1
      - 1.707
      - 1.728
-     - 1.197
+     - 1.198
      - 1.189
    * - +3
      - 43.8
@@ -311,19 +310,19 @@ come from the model fitted at each corner, with 12 kohm on vout (100 uA at
      - 44.7
      - 1.719
      - 1.740
-     - 1.197
+     - 1.198
      - 1.189
    * - +6
      - 36.6
      - 35.7
      - 37.1
-     - 1.736
+     - 1.735
      - 1.759
-     - 1.197
+     - 1.198
      - 1.189
 
-On the model, vout enters its window at -4.25 dBm (tt), -3.75 dBm (slow)
-and -4.75 dBm (fast). PCE at 0 dBm from the pce bench of run J, on the
+On the model, vout enters its window at -4.25 dBm (tt), -3.50 dBm (slow)
+and -4.75 dBm (fast). PCE at 0 dBm from the pce bench of run O, on the
 transistors with a 1 ps step, is given in section 4.
 
 .. image:: ../plots/pce_power.png
@@ -380,7 +379,7 @@ The figures of the model and its agreement with the transistors follow.
 .. include:: datasheet_tables.rst
    :start-after: .. model-figures
 
-The records below run on the model fitted at each corner (records R1,
+The records below run on the model fitted at each corner (records R2,
 `make model-records`). The RF is lost for 100 us at 20 us with 100 uA
 behind por_n.
 
@@ -393,17 +392,20 @@ behind por_n.
      - slow
      - fast
    * - First release (us), vout (V)
-     - 0.988, 1.223
-     - 1.078, 1.183
-     - 0.932, 1.236
+     - 0.997, 1.225
+     - 1.057, 1.132
+     - 0.938, 1.237
    * - Reset after the RF is lost (us), rail (V)
-     - 20.297, 1.299
-     - 20.302, 1.300
-     - 20.291, 1.301
+     - 20.292, 1.297
+     - 20.297, 1.308
+     - 20.282, 1.301
    * - Second release after the RF returns (us), vout (V)
-     - 120.507, 1.224
-     - 120.528, 1.189
-     - 120.489, 1.237
+     - 120.518, 1.226
+     - 120.507, 1.152
+     - 120.497, 1.237
+
+At slow the model's first release comes with vout at 1.132 V, under the
+window: its POR releases once vout passes its fitted threshold of 1.117 V.
 
 .. image:: ../plots/model_rf_fade.png
    :width: 420
@@ -424,9 +426,9 @@ specification asks for one.
 12. Runs behind the figures
 ===========================
 
-Run H is `bash .ci/run` on a clean clone of the final code with an empty
+Run O is `bash .ci/run` on a clean clone of commit c9c6faf with an empty
 HOME, which runs pytest and `signoff run` on signoff/leprect.toml and
-signoff/core.toml. Records R1 is `make model-records` on the same design,
-which fits the model at each corner and runs the records on it, and writes
-the plots of sections 5 to 8 and 10. The chain plot comes from the main job
-(`make`).
+signoff/core.toml; the later commits change documents only. Records R2 is
+`make model-records` on the product files of run O, which fits the model
+at each corner and runs the records on it, and writes the plots of
+sections 5 to 8 and 10. The chain plot comes from the main job (`make`).

@@ -119,9 +119,10 @@ its figures are in the README, section 4.
      - blocks a row at fast
      - The follower's bias source pulls the pass gate to the rail, and the pass
        L is 0.18 um (22 nA with its gate at the rail). Partly open: the low-Vt
-       follower still leaks against its 1.25 uA pull-up at fast, the pass gate
-       stays 0.163 V under a 1.95 V rail, and vout reads 1.31 V at no load. No
-       row reads vout at no load, and ldo_loop at 0 uA keeps its margin.
+       follower still leaks against its 2.6 uA pull-up at fast, the pass gate
+       stays 0.162 V under a 1.95 V rail, and vout reads 1.296 V at no load
+       (`make dr-ldo-dc`). No row reads vout at no load, and ldo_loop at 0 uA
+       keeps its margin.
      - ldo_dc at fast, 0 uA, prints the pass current.
 
 .. list-table:: Cases of the second review
@@ -189,9 +190,9 @@ its figures are in the README, section 4.
        None was taken. The POR's hold inverter now runs from the rail, so
        por_n no longer rises with vout at 0.74 to 0.94 V in the +6 dBm cold
        start. Open after six attempts: vout at the cold-start release
-       (1.42 to 1.43 V, none within 4 us at slow), the chain's highest
+       (1.35 to 1.36 V, none within 4 us at slow), the chain's highest
        vout at typical and fast, vout at the end of the cold start, and
-       the +6 dBm cold start, which now releases on a 1.54 to 1.57 V
+       the +6 dBm cold start, which releases on a 1.38 to 1.55 V
        overshoot. Attempt 5, the start sequence of DR18, met the cold
        start at typical and slow and the chain at every corner on the
        extracted core, but released at 1.305 V at fast, and its sign-off
@@ -302,14 +303,17 @@ its figures are in the README, section 4.
        with a ramp device sharing the vref side, ldo_loop's injection at vref
        reaches the OTA only in part and reads a false loop gain.
      - false pass
-     - Open. The product's regulator has no ramp device, so ldo_loop's
-       injection reaches the whole loop. Attempt 5 put its ramp on a device
+     - Open. ldo_loop opens the loop between the divider tap fb and fbin,
+       the OTA's input and the only gate on the tap, by a voltage and a
+       current injection there, so the whole loop passes the break whatever
+       sits on the vref side. Attempt 5 put its ramp on a device
        beside the fb device and printed that device's share of the tail
        (about 1e-4 % or less at every corner). The bias and the regulator
        are not drawn yet; the bias reference is still read from xmref in
        chain, cold_start and bias_start, and moves to a client-diode copy
        when the bias is drawn.
-     - ldo_loop at every corner (row ldo_pm).
+     - ldo_loop at every corner, at 0 and 100 uA, with the rail held at
+       the corner's supply and held by the limiter (row ldo_pm).
    * - DR20
      - The brownout bench falls at 0.5 V/us, but with the regulator in
        regulation the rail carries the whole load and falls at about
@@ -317,8 +321,8 @@ its figures are in the README, section 4.
      - false pass
      - The bench falls at 1.1 V/us. The POR is unchanged (2.6 uA first
        stage, por_n about 60 ns after the threshold); at 1.1 V/us the row's
-       lowest vout is 1.173 V (tt), 1.159 V (slow) and 1.189 V (fast), met,
-       on the schematic in CI run J (README, section 1).
+       lowest vout is 1.180 V (tt), 1.164 V (slow) and 1.193 V (fast), met,
+       on the schematic in CI run O (README, section 1).
        Attempt 5's POR, with a 3.9 uA first stage, asserted about 46 ns after
        the threshold and was not taken with it.
      - Row brownout at every corner; `make brownout`.
@@ -333,7 +337,7 @@ its figures are in the README, section 4.
      - Row bias_start at every corner, with its second event (1.6 V down to
        0.5 V for 10 us, back at 3 V/us, reference read 1 us after the
        return): 0.273 uA (tt), 0.222 uA (slow) and 0.349 uA (fast) at the
-       second event, on the schematic in CI run J, met.
+       second event, on the schematic in CI run O, met.
    * - DR22
      - With the drawn blocks' per-finger netlists the whole-circuit runs grow
        from about 73 to 260 transistors and CI passes 10,000 CPU-s.
@@ -348,8 +352,8 @@ its figures are in the README, section 4.
      - blocks function
      - Open. The product's regulator still leaves its pass on while the rail
        returns: in `make rf-gap` (README, section 5.6) the second release
-       comes with vout at 1.407 V (tt) and 1.477 V (fast), over the window,
-       and at 1.202 V at slow, listed in signoff/pending as
+       comes with vout at 1.351 V (tt) and 1.444 V (fast), over the window,
+       and at 1.176 V at slow, listed in signoff/pending as
        rf_gap_second_release. Attempt 5's start sequence gave 1.157 V (tt),
        1.216 V (slow) and 1.140 V (fast) and was not taken (DR18).
      - `make rf-gap` at every corner; `make range` (+6 dBm cold start,
@@ -366,8 +370,8 @@ The fourth review read start-up attempt 5 as measured on the extracted core
 nodes saved) and then the plan's new items 7 to 10 of the start sequence
 (DR28 to DR31); DR32 comes from the model bench run on attempt 5's commit.
 Attempt 6 (doc/attempts/ldo_startup_6.md) was built to answer them and was
-not taken, so the product's regulator is still the first one and each
-finding below is open in it. "Attempt 6's CI run" is `bash .ci/run` on a
+not taken, so the product's regulator has none of its start sequence and
+each finding below is open in it. "Attempt 6's CI run" is `bash .ci/run` on a
 clean clone of commit 5789df2, which held attempt 6; it was stopped after
 the chain, POR, model and small benches had run, once the POR's mismatch
 rows had failed.
@@ -437,8 +441,10 @@ rows had failed.
        have no DC path; attempt 5 lost 4 of 60 por samples to an ngspice
        overflow.
      - blocks rows
-     - Open. Attempt 6 bounded every inner node of the POR's dividers and
-       the regulator's fb; every por sample then ran, but in its CI run 5
+     - Open. The product's regulator bounds fb and its lag node with off
+       devices' drain diodes; the POR's dividers are not bounded. Attempt 6
+       bounded every inner node of the POR's dividers and the regulator's
+       fb; every por sample then ran, but in its CI run 5
        of the 60 samples missed their rows: releases at 1.453 V (fast),
        1.543 and 1.594 V (slow), a hysteresis of 26.7 mV (tt), and one tt
        sample with no figure. In slow sample 15 the release kick of the
@@ -458,3 +464,21 @@ rows had failed.
        corner (2.21 to 4.58 V).
      - Rows model_vrect, model_vout and model_rail6 (`signoff sim` model at
        every corner on commit 74004c8).
+
+The last finding came from a later reading of the loop-gain bench.
+
+.. list-table:: Finding on the loop-gain bench
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR33
+     - ldo_loop's formula missed fb's route through the mirror to the pass
+       gate: 67.3 degrees read, 46.7 true (slow, 100 uA).
+     - false pass
+     - Loop opened at fb; pull-up mostly fixed; lag zero 230 kHz.
+     - Row ldo_pm, both rails.

@@ -31,9 +31,8 @@ over the corners, start-up and reset timing, the quiescent budget, the layout an
 ## 1 Results
 
 The table gives every row as the last whole sign-off run measured it: `bash .ci/run` on a clean
-clone with an empty HOME (run M, section 6), which drew and extracted the core and ran `signoff run` on
-`signoff/core.toml` and `signoff/leprect.toml`. Run M is of commit 6c1388d, whose product files
-are those of runs J and K, and gave the same values to the digits of the table. In every row of `leprect.toml` the core (rect and
+clone with an empty HOME (run O, section 6), which drew and extracted the core and ran `signoff run` on
+`signoff/core.toml` and `signoff/leprect.toml`. In every row of `leprect.toml` the core (rect and
 lim) is the extracted layout, as Magic extracts it with capacitance only and with each
 transistor's fingers merged into one device (`make extract`); bias, ldo and por are schematics,
 with junction areas and estimated wire loads. signoff's own table labels these rows "met on the
@@ -46,37 +45,41 @@ attempt 6 (doc/attempts/ldo_startup_6.md) met the three missed start rows at eve
 not taken, because 5 of its 60 POR mismatch samples missed and its whole-circuit benches would take
 CI over its CPU budget (section 4.3).
 
+ldo_pm is the lower of two loop gains, each opened between the divider tap and the OTA's input
+by double injection: with the rail held at the corner's supply, and with the rail fed 0.3 mA and
+held by the limiter.
+
 | Row | Limit | tt | slow | fast | Status |
 |-----|-------|----|------|------|--------|
-| start_tt, release and regulation after RF on (us) | <= 1.5 | 0.174 | | | met |
-| start (us) | <= 1.5 | 0.174 | 0.547 | 0.319 | met |
+| start_tt, release and regulation after RF on (us) | <= 1.5 | 0.172 | | | met |
+| start (us) | <= 1.5 | 0.172 | 0.155 | 0.277 | met |
 | pce at 0 dBm into 1.45 V (%) | >= 18 | 48.58 | 45.32 | 49.90 | met |
-| vrail_max at +6 dBm, no load, both events (V) | <= 1.95 | 1.933 | 1.940 | 1.921 | met |
+| vrail_max at +6 dBm, no load, both events (V) | <= 1.95 | 1.929 | 1.936 | 1.918 | met |
 | lim_pm, 10 uA to 2 mA (deg) | >= 50 | 59.7 to 96.5 | 64.7 to 99.8 | 61.8 to 93.2 | met |
-| vout at 100 uA, 0 dBm (V) | 1.152 to 1.248 | 1.196 | 1.187 | 1.212 | met |
-| vout_mismatch, 20 samples (V) | 1.152 to 1.248 | | 1.169 to 1.208 | | met |
-| undershoot, 10 to 100 uA step (mV) | <= 200 | 108.7 | 130.4 | 101.1 | met |
-| ldo_pm at 0 / 100 uA (deg) | >= 50 | 57.5 / 63.0 | 71.3 / 67.3 | 100.3 / 56.5 | met |
+| vout at 100 uA, 0 dBm (V) | 1.152 to 1.248 | 1.200 | 1.181 | 1.217 | met |
+| vout_mismatch, 20 samples (V) | 1.152 to 1.248 | | 1.154 to 1.199 | | met |
+| undershoot, 10 to 100 uA step (mV) | <= 200 | 107.3 | 138.5 | 98.4 | met |
+| ldo_pm at 0 / 100 uA (deg) | >= 50 | 56.5 / 53.9 | 58.7 / 53.9 | 83.5 / 56.4 | met |
 | por_release (V) | 1.35 to 1.45 | 1.429 | 1.428 | 1.433 | met |
-| por_hyst (mV) | >= 50 | 54.6 | 55.4 | 53.6 | met |
-| por_release_mismatch, 20 samples a corner (V) | 1.35 to 1.45 | 1.422 to 1.435 | 1.420 to 1.434 | 1.426 to 1.439 | met |
-| por_hyst_mismatch, 20 samples a corner (mV) | >= 50 | 54.2 to 55.5 | 54.4 to 56.0 | 53.1 to 54.4 | met |
+| por_hyst (mV) | >= 50 | 54.6 | 55.4 | 53.8 | met |
+| por_release_mismatch, 20 samples a corner (V) | 1.35 to 1.45 | 1.423 to 1.438 | 1.421 to 1.438 | 1.428 to 1.442 | met |
+| por_hyst_mismatch, 20 samples a corner (mV) | >= 50 | 54.0 to 56.1 | 54.6 to 56.3 | 53.1 to 54.8 | met |
 | bias_start, reference 1 us after a 1 us ramp / after a 10 us dip to 0.5 V (uA) | >= 0.1 | 0.250 / 0.273 | 0.195 / 0.222 | 0.365 / 0.349 | met |
-| iq at 1.45 V (uA) | <= 12 | 8.95 | | | met |
-| model_vrect, model against transistors, rail at 0 dBm and 100 uA (%) | <= 5 | 0.21 | 0.04 | 0.50 | met (model) |
+| iq at 1.45 V (uA) | <= 12 | 11.53 | | | met |
+| model_vrect, model against transistors, rail at 0 dBm and 100 uA (%) | <= 5 | 0.21 | 0.04 | 0.51 | met (model) |
 | pce_stretch (%) | >= 28 | 48.58 | | | met (stretch) |
-| vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.197 | | | met (stretch) |
-| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.426 | no release in 4 us | 1.413 | **missed** after six recorded attempts (doc/attempts/ldo_startup_*.md), pending |
-| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.258 | 1.235 | 1.336 | **missed** at tt and fast after six recorded attempts, pending |
-| vout_dip, lowest vout in the chain after the release (V) | >= 1.0 | 1.180 | 1.151 | 1.200 | met |
-| vout_end, vout at the end of the 0 dBm cold start (V) | 1.152 to 1.248 | 1.185 | 0.240 (no release) | 1.212 | **missed** at slow, pending |
-| vout_10ua, vout at 10 uA before the load step (V) | 1.152 to 1.248 | 1.220 | 1.215 | 1.241 | met |
-| brownout, lowest vout on a 1.1 V/us fall until por_n falls (V) | >= 1.152 | 1.173 | 1.159 | 1.189 | met |
-| model_vout, model's vout 9 to 10 us into its 0 dBm cold start (V) | 1.152 to 1.248 | 1.197 | 1.189 | 1.211 | met (model) |
-| model_rail6, model's highest rail in its +6 dBm cold start (V) | <= 1.95 | 1.736 | 1.710 | 1.759 | met (model) |
+| vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.198 | | | met (stretch) |
+| vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.363 | no release in 4 us | 1.348 | **missed** after six recorded attempts (doc/attempts/ldo_startup_*.md), pending |
+| vout_peak, highest vout in the chain (V) | <= 1.248 | 1.259 | 1.237 | 1.312 | **missed** at tt and fast after six recorded attempts, pending |
+| vout_dip, lowest vout in the chain after the release (V) | >= 1.0 | 1.191 | 1.162 | 1.217 | met |
+| vout_end, vout at the end of the 0 dBm cold start (V) | 1.152 to 1.248 | 1.167 | 0.035 (no release) | 1.211 | **missed** at slow, pending |
+| vout_10ua, vout at 10 uA before the load step (V) | 1.152 to 1.248 | 1.225 | 1.221 | 1.245 | met |
+| brownout, lowest vout on a 1.1 V/us fall until por_n falls (V) | >= 1.152 | 1.180 | 1.164 | 1.193 | met |
+| model_vout, model's vout 9 to 10 us into its 0 dBm cold start (V) | 1.152 to 1.248 | 1.198 | 1.188 | 1.210 | met (model) |
+| model_rail6, model's highest rail in its +6 dBm cold start (V) | <= 1.95 | 1.735 | 1.710 | 1.759 | met (model) |
 
 The drawn core's own configuration gives the figures below, on Magic's extracted netlist of the
-core alone, in run J (the same as in run H).
+core alone, in run O (the same as in runs H and J).
 
 | Check or row | Limit | tt | slow | fast | Status |
 |--------------|-------|----|------|------|--------|
@@ -92,7 +95,7 @@ the layout alike, fails row model_rail6 (the model's +6 dBm rail), while model_v
 on the refitted model. The chain's start-up at tt, from the main job (`make`) on the present
 design, is plotted in `plots/chain_startup.png`, the 0 dBm cold start at tt from run D in
 `plots/cold_start_tt.png` (run D predates the bias start-up of design review DR21; the
-cold-start figures of run J are in section 4.1), and the layout in `plots/core_layout.png`.
+cold-start figures of run O are in section 4.1), and the layout in `plots/core_layout.png`.
 
 ## 2 Set-up and use
 
@@ -146,35 +149,37 @@ The design review's findings, their fixes and their coverage are in `doc/design_
 
 The runs below cover the findings of the review of the layout, start-up and model plan (DR12 to
 DR17), those of the review of the start sequence that the present design answers (DR20, DR21,
-DR23), and repeat two of the first review's runs on the extracted core. "Run J" is a
-clean-clone CI run of the product files of section 1 (run M gave the same values); the make
-targets were run once on the same commit.
+DR23), the loop-gain finding DR33, and repeat two of the first review's runs on the extracted
+core. "Run O" is the clean-clone CI run of section 1; the make targets were run once on the
+product files of the same commit.
 
 | Finding | Figure | tt | slow | fast | Run |
 |---------|--------|----|------|------|-----|
-| DR12 | vout at the POR release, 0 dBm cold start from 0 V (V) | 1.426 | no release in 4 us | 1.413 | run J, cold_start (row vout_release) |
-| DR12 | highest vout in the 0 dBm chain (V) | 1.258 | 1.235 | 1.336 | run J, chain (row vout_peak) |
-| DR12 | highest vout in the chain at +3 / +6 dBm (V) | 1.265 / 1.273 | 1.241 / 1.244 | 1.343 / 1.363 | `make range` |
-| DR12 | ldo_pm at 0 / 100 uA with the lag capacitor on the rail (deg) | 57.5 / 63.0 | 71.3 / 67.3 | 100.3 / 56.5 | run J, ldo_loop |
-| DR4 A, DR12 | highest shunt current below a 1.5 V rail, 0 dBm cold start (uA) | 473 | 464 | 0.0006 | run J, cold_start (doc/failures.rst 2.16) |
-| DR4 | highest rail in the 0 dBm cold start (V) | 1.660 | 1.655 | 1.727 | run J, cold_start |
-| DR4 | rail at which the bias reference passes 0.1 uA, cold start (V) | 1.305 | 1.339 | 1.266 | run J, cold_start |
-| DR4 C | shunt current / shunt gate at a 1.45 V rail (uA / mV) | | | 0.00015 / 0.32 | `make dr-lim-leak` on the extracted core |
-| DR13 | lim_pm at 10 uA, shunt current from the core's vrect pin (deg) | 59.7 | 64.7 | 61.8 | run J, lim_loop |
+| DR12 | vout at the POR release, 0 dBm cold start from 0 V (V) | 1.363 | no release in 4 us | 1.348 | run O, cold_start (row vout_release) |
+| DR12 | highest vout in the 0 dBm chain (V) | 1.259 | 1.237 | 1.312 | run O, chain (row vout_peak) |
+| DR12 | highest vout in the chain at +3 / +6 dBm (V) | 1.266 / 1.277 | 1.244 / 1.249 | 1.318 / 1.336 | `make range` (section 5.1) |
+| DR12, DR33 | ldo_pm at 0 / 100 uA, the lower of the two rails (deg) | 56.5 / 53.9 | 58.7 / 53.9 | 83.5 / 56.4 | run O, ldo_loop |
+| DR33 | ldo_pm at 100 uA, rail held at vdd / held by the limiter (deg) | 55.9 / 53.9 | 56.0 / 53.9 | 59.1 / 56.4 | run O, ldo_loop |
+| DR33 | crossover at 100 uA, rail held by the limiter (MHz) | 1.51 | 1.17 | 1.56 | run O, ldo_loop |
+| DR4 A, DR12 | highest shunt current below a 1.5 V rail, 0 dBm cold start (uA) | 467 | 457 | 0.001 | run O, cold_start (doc/failures.rst 2.16) |
+| DR4 | highest rail in the 0 dBm cold start (V) | 1.659 | 1.654 | 1.726 | run O, cold_start |
+| DR4 | rail at which the bias reference passes 0.1 uA, cold start (V) | 1.305 | 1.339 | 1.267 | run O, cold_start |
+| DR4 C | shunt current / shunt gate at a 1.45 V rail (uA / mV) | | | 0.00015 / 0.32 | `make dr-lim-leak` on the extracted core, commit of run J (the core and its bench have not changed since) |
+| DR13 | lim_pm at 10 uA, shunt current from the core's vrect pin (deg) | 59.7 | 64.7 | 61.8 | run O, lim_loop |
 | DR13 | idle draw of the core at 1.45 V, subtracted in lim_loop (uA) | | 0.44 | | `signoff sim` lim_loop at slow, Magic's extracted core before the merge |
-| DR14 | LVS of the core with no well diodes | match | | | run J, `signoff/core.toml` |
-| DR15 | model against transistors, rail at 0 dBm and 100 uA (%) | 0.21 | 0.04 | 0.50 | run J, model (row model_vrect) |
-| DR15 | model's highest rail in its +6 dBm cold start (V) | 1.736 | 1.710 | 1.759 | run J, model (row model_rail6) |
-| DR16 | CPU time of run M, the timed clean-clone run of the present design (s) | 9,337 | | | run M (section 6; 8,538 in run K) |
-| DR17, DR20 | rail when por_n falls at 1.1 V/us, 100 uA (V) | 1.309 | 1.305 | 1.316 | run J, brownout |
-| DR17, DR20 | lowest vout until por_n falls, 1.1 V/us (V) | 1.173 | 1.159 | 1.189 | run J, brownout (row brownout) |
-| DR21 | bias reference 1 us after a 10 us dip of the rail to 0.5 V (uA) | 0.273 | 0.222 | 0.349 | run J, bias_start (row bias_start) |
-| DR23 | vout at the second release after a 5 us RF gap at 100 uA (V) | 1.407 | 1.202 | 1.477 | `make rf-gap` (section 5.6), missed, pending |
-| DR23 | ride-through, RF lost at 100 uA to por_n's fall (us) | 0.355 | 0.449 | 0.278 | `make rf-gap` (section 5.6) |
+| DR14 | LVS of the core with no well diodes | match | | | run O, `signoff/core.toml` |
+| DR15 | model against transistors, rail at 0 dBm and 100 uA (%) | 0.21 | 0.04 | 0.51 | run O, model (row model_vrect) |
+| DR15 | model's highest rail in its +6 dBm cold start (V) | 1.735 | 1.710 | 1.759 | run O, model (row model_rail6) |
+| DR16 | CPU time of run O, the clean-clone run of the present design, with other runs beside it (s) | 12,712 | | | run O (section 6; 9,337 in run M, alone) |
+| DR17, DR20 | rail when por_n falls at 1.1 V/us, 100 uA (V) | 1.309 | 1.305 | 1.316 | run O, brownout |
+| DR17, DR20 | lowest vout until por_n falls, 1.1 V/us (V) | 1.180 | 1.164 | 1.193 | run O, brownout (row brownout) |
+| DR21 | bias reference 1 us after a 10 us dip of the rail to 0.5 V (uA) | 0.273 | 0.222 | 0.349 | run O, bias_start (row bias_start) |
+| DR23 | vout at the second release after a 5 us RF gap at 100 uA (V) | 1.351 | 1.176 | 1.444 | `make rf-gap` (section 5.6), missed, pending |
+| DR23 | ride-through, RF lost at 100 uA to por_n's fall (us) | 0.341 | 0.431 | 0.267 | `make rf-gap` (section 5.6) |
 
-In the 0 dBm cold start the bias reference now passes 0.1 uA at a rail of 1.27 to 1.34 V (1.44
-to 1.60 V in run H, before DR21). The highest shunt current below a 1.5 V rail changed with it
-(416, 402 and 337 uA in run H); why it is nil at fast in run J has not been traced.
+In the 0 dBm cold start the bias reference passes 0.1 uA at a rail of 1.27 to 1.34 V (1.44
+to 1.60 V in run H, before DR21). Why the shunt carries nothing below a 1.5 V rail at fast has
+not been traced.
 
 ### 4.2 Runs of the first cut
 
@@ -213,8 +218,9 @@ section 4.1 gives a new figure.
 The figures for DR1, DR2 and DR11 come from the ldo_dc bench with the rail swept up from 1.0 to
 1.95 V at 0 and 100 uA. At the fast corner the Norton rail of the LDO benches is held at the
 1.95 V ceiling, so the limiter's shunt carries the excess there. DR11 is only partly closed: at
-fast and no load the low-Vt follower still leaks against its 1.25 uA pull-up, the pass gate
-stays 0.163 V under the rail, and vout rises to 1.31 V. No row reads vout at no load.
+fast and no load the low-Vt follower still leaks against its pull-up, and on the present design
+(2.6 uA of pull-up, `make dr-ldo-dc`) the pass gate stays 0.162 V under the rail and vout rises to
+1.296 V. No row reads vout at no load.
 
 ### 4.3 Runs of start-up attempt 6
 
@@ -248,87 +254,86 @@ text says otherwise.
 
 `make range` runs the chain at 0, +3 and +6 dBm and a cold start from 0 V at +6 dBm, at each
 corner. Every chain run must release and regulate. The table is from one `make range` run on
-the commit of run J (extracted core, other blocks as schematics), made while run J ran.
+the product files of run O (extracted core, other blocks as schematics).
 
 | Run | Figure | tt | slow | fast |
 |-----|--------|----|------|------|
-| chain, 0 dBm | t_ready_us / vout_v (V) | 0.174 / 1.196 | 0.547 / 1.187 | 0.319 / 1.212 |
-| chain, 0 dBm | highest / lowest vout after the release (V) | 1.258 / 1.180 | 1.235 / 1.151 | 1.336 / 1.200 |
-| chain, 0 dBm | highest rail (V) | 1.776 | 1.778 | 1.776 |
-| chain, +3 dBm | t_ready_us / vout_v (V) | 0.166 / 1.197 | 0.522 / 1.185 | 0.305 / 1.212 |
-| chain, +3 dBm | highest / lowest vout after the release (V) | 1.265 / 1.179 | 1.241 / 1.151 | 1.343 / 1.202 |
-| chain, +3 dBm | highest rail (V) | 1.814 | 1.820 | 1.816 |
-| chain, +6 dBm | t_ready_us / vout_v (V) | 0.160 / 1.197 | 0.502 / 1.185 | 0.309 / 1.211 |
-| chain, +6 dBm | highest / lowest vout after the release (V) | 1.273 / 1.179 | 1.244 / 1.151 | 1.363 / 1.198 |
-| chain, +6 dBm | highest rail (V) | 1.864 | 1.872 | 1.854 |
-| cold start, +6 dBm, 4 us | vout at the release (V) | 1.537 | no release | 1.600 |
-| cold start, +6 dBm, 4 us | highest vout / rail (V) | 1.538 / 1.656 | 0.524 / 1.630 | 1.603 / 1.779 |
-| cold start, +6 dBm, 4 us | vout at 4 us (V) | 1.178 | 0.524 | 1.212 |
-| cold start, +6 dBm, 4 us | highest shunt current below a 1.5 V rail (uA) | 2,947 | 2,503 | 2,904 |
+| chain, 0 dBm | t_ready_us / vout_v (V) | 0.172 / 1.200 | 0.155 / 1.181 | 0.277 / 1.217 |
+| chain, 0 dBm | highest / lowest vout after the release (V) | 1.259 / 1.191 | 1.237 / 1.162 | 1.312 / 1.217 |
+| chain, 0 dBm | highest rail (V) | 1.778 | 1.781 | 1.774 |
+| chain, +3 dBm | t_ready_us / vout_v (V) | 0.159 / 1.200 | 0.127 / 1.182 | 0.267 / 1.217 |
+| chain, +3 dBm | highest / lowest vout after the release (V) | 1.266 / 1.190 | 1.244 / 1.162 | 1.318 / 1.217 |
+| chain, +3 dBm | highest rail (V) | 1.819 | 1.822 | 1.820 |
+| chain, +6 dBm | t_ready_us / vout_v (V) | 0.158 / 1.200 | 0.114 / 1.182 | 0.267 / 1.217 |
+| chain, +6 dBm | highest / lowest vout after the release (V) | 1.277 / 1.190 | 1.249 / 1.163 | 1.336 / 1.217 |
+| chain, +6 dBm | highest rail (V) | 1.864 | 1.869 | 1.862 |
+| cold start, +6 dBm, 4 us | vout at the release (V) | 1.381 | no release | 1.552 |
+| cold start, +6 dBm, 4 us | highest vout / rail (V) | 1.381 / 1.640 | 0.071 / 1.630 | 1.554 / 1.797 |
+| cold start, +6 dBm, 4 us | vout at 4 us (V) | 1.172 | 0.071 | 1.211 |
+| cold start, +6 dBm, 4 us | highest shunt current below a 1.5 V rail (uA) | 2,907 | 2,478 | 2,915 |
 
-Every chain releases and regulates; the chain's highest vout misses at tt and fast at every
-power, as in row vout_peak. The +6 dBm cold start misses: por_n waits for vout (its hold inverter
-runs from the rail, doc/failures.rst 3.11), but the regulator turns the pass on late and hard,
-vout overshoots to 1.54 V (tt) and 1.60 V (fast), and the release comes on the overshoot. At slow
-the regulator has not brought vout past 0.52 V by 4 us. The miss stands in `signoff/pending`
-(cold_start_6dbm). Against the run before DR21 the fast release moved from 1.566 to 1.600 V.
+Every chain releases and regulates. The chain's highest vout misses at tt and fast at every
+power, as in row vout_peak, and at slow at +6 dBm (1.249 V). The +6 dBm cold start misses: por_n
+waits for vout (its hold inverter runs from the rail, doc/failures.rst 3.11), but the regulator
+turns the pass on late and hard, vout overshoots to 1.38 V (tt) and 1.55 V (fast), and the
+release comes on the overshoot. At slow the regulator has not brought vout past 0.07 V by 4 us.
+The misses stand in `signoff/pending` (cold_start_6dbm, vout_peak).
 
 ### 5.2 Crossings
 
 `make crossings` runs `crossings/crossings.toml`, each block's shortest benches at the crossings
 that the ranges allow: ss at -20 C with low R and C, ff at 85 C on a 1.45 V rail with high R and
-C, and tt at -20 C and 85 C. It ends SIGNOFF PASS, with every row met at every crossing.
+C, and tt at -20 C and 85 C. The table is from one `make crossings` run on the product files
+of run O. It ends SIGNOFF PASS, with every row met at every crossing.
 
 | Row | Limit | ss, -20 C, low RC | ff, 85 C, 1.45 V, high RC | tt, -20 C | tt, 85 C |
 |-----|-------|------|------|------|------|
-| pce (%) | >= 18 | 45.11 | 50.13 | 47.04 | 48.93 |
-| lim_pm, 10 uA / 2 mA (deg) | >= 50 | 57.6 / 94.6 | 66.0 / 98.7 | 62.2 / 97.7 | 60.4 / 95.8 |
+| pce (%) | >= 18 | 45.11 | 50.12 | 47.03 | 48.92 |
+| lim_pm, 10 uA / 2 mA (deg) | >= 50 | 57.6 / 94.5 | 66.0 / 98.6 | 62.2 / 97.6 | 60.4 / 95.8 |
 | bias_start (uA) | >= 0.1 | 0.265 | 0.246 | 0.219 | 0.289 |
-| undershoot (mV) | <= 200 | 141.4 | 102.8 | 120.0 | 104.1 |
-| vout_10ua (V) | 1.152 to 1.248 | 1.2232 | 1.2318 | 1.2161 | 1.2266 |
-| ldo_pm at 0 / 100 uA (deg) | >= 50 | 79.8 / 65.7 | 95.8 / 72.5 | 65.2 / 62.8 | 60.5 / 65.6 |
-| por_release (V) | 1.35 to 1.45 | 1.4282 | 1.4333 | 1.4284 | 1.4306 |
-| por_hyst (mV) | >= 50 | 54.9 | 55.0 | 55.4 | 54.5 |
-
-The ldo_loop deck of this run came before the .nodeset of doc/failures.rst 2.17, which its
-operating points did not need at these crossings.
+| undershoot (mV) | <= 200 | 153.4 | 98.7 | 123.0 | 101.3 |
+| vout_10ua (V) | 1.152 to 1.248 | 1.2308 | 1.2345 | 1.2212 | 1.2325 |
+| ldo_pm at 0 / 100 uA, the lower of the two rails (deg) | >= 50 | 59.9 / 50.5 | 82.8 / 61.0 | 58.4 / 51.4 | 58.3 / 56.9 |
+| por_release (V) | 1.35 to 1.45 | 1.4281 | 1.4332 | 1.4283 | 1.4304 |
+| por_hyst (mV) | >= 50 | 54.8 | 54.6 | 55.1 | 54.0 |
 
 ### 5.3 Device voltages
 
 `make stress` runs the +6 dBm start from a discharged rail of the clamp bench (its event 1,
 0.6 us) with every transistor terminal of rect and lim saved, and `leprect/stress.py` prints the
 largest |Vgs|, |Vgd| and |Vds| that any of the 18 transistors sees. Every one stays within the
-1.95 V of the 1.8 V devices. The run was made on the extracted core with the first cut's
-regulator, which carries no load in this bench. The RF return of the clamp bench's event 2 lifts
-the rail, and with it the shunt's Vds, to vrail_max (section 1).
+1.95 V of the 1.8 V devices. The table is from one `make stress` run on the product files of
+run O (extracted core; the regulator, a schematic, carries no load in this bench). The RF return
+of the clamp bench's event 2 lifts the rail, and with it the shunt's Vds, to vrail_max
+(section 1).
 
 | Corner | largest Vgs (V) | largest Vgd (V) | largest Vds (V) |
 |--------|-----------------|-----------------|-----------------|
-| tt | 1.300 (stage 2 nfet) | 1.694 (stage 1 nfet) | 1.715 (shunt) |
-| slow | 1.286 (stage 2 nfet) | 1.689 (stage 1 nfet) | 1.531 (shunt) |
-| fast | 1.260 (stage 2 pfet) | 1.671 (stage 1 nfet) | 1.688 (shunt) |
+| tt | 1.264 (stage 2 nfet) | 1.668 (stage 1 nfet) | 1.602 (shunt) |
+| slow | 1.296 (stage 2 nfet) | 1.694 (stage 1 nfet) | 1.573 (shunt) |
+| fast | 1.309 (stage 2 pfet) | 1.703 (stage 1 nfet) | 1.797 (shunt) |
 
 ### 5.4 Brown-out
 
 `make brownout` holds the rail near 1.6 V until the load is released, then lets it fall at
 100 uA at 1.1 V/us (the rail with the RF lost, design review DR20) and at 1 mV/us. The 1.1 V/us
 fall is the row brownout of section 1. The table is from one `make brownout` run a corner on the
-commit of run J (schematics; the bench ramps the rail itself), 269 CPU-s for the six runs. por_n
-falls about 60 ns after the rail passes the falling threshold at 1.1 V/us, by which time the rail
-is 1.31 V; the margin of the row is 21, 7 and 37 mV at tt, slow and fast.
-The lowest vout while por_n is high (0.94 to 1.06 V) comes at the release, when the 100 uA load
+product files of run O (schematics; the bench ramps the rail itself), 281 s of one thread for
+the six runs. por_n falls about 60 ns after the rail passes the falling threshold at 1.1 V/us, by
+which time the rail is 1.31 V; the margin of the row is 28, 12 and 41 mV at tt, slow and fast.
+The lowest vout while por_n is high (0.90 to 1.06 V) comes at the release, when the 100 uA load
 steps onto vout at 1.2 V and the OTA is slow to follow (doc/failures.rst 2.15), not during the
 fall.
 
 | Figure | tt | slow | fast |
 |--------|----|------|------|
 | 1.1 V/us: rail when por_n falls (V) | 1.309 | 1.305 | 1.316 |
-| 1.1 V/us: vout when por_n falls (V) | 1.174 | 1.159 | 1.190 |
-| 1.1 V/us: lowest vout during the fall (V) | 1.173 | 1.159 | 1.189 |
+| 1.1 V/us: vout when por_n falls (V) | 1.181 | 1.164 | 1.194 |
+| 1.1 V/us: lowest vout during the fall (V) | 1.180 | 1.164 | 1.193 |
 | 1 mV/us: rail when por_n falls (V) | 1.374 | 1.373 | 1.379 |
-| 1 mV/us: vout when por_n falls (V) | 1.201 | 1.191 | 1.212 |
-| 1 mV/us: lowest vout during the fall (V) | 1.195 | 1.185 | 1.209 |
-| lowest / highest vout while por_n is high (V) | 1.014 / 1.241 | 0.944 / 1.239 | 1.062 / 1.264 |
+| 1 mV/us: vout when por_n falls (V) | 1.200 | 1.185 | 1.213 |
+| 1 mV/us: lowest vout during the fall (V) | 1.196 | 1.180 | 1.209 |
+| lowest / highest vout while por_n is high (V) | 0.997 / 1.259 | 0.896 / 1.254 | 1.060 / 1.276 |
 
 ### 5.5 Gate resistance
 
@@ -345,60 +350,62 @@ behind por_n, runs to 1.1 us, takes the RF away at the antenna (the envelope fal
 10 ns) for 5 us, brings it back and runs 1.5 us more. The ride-through runs from the loss of the
 RF to por_n's fall: the longest gap at 100 uA that leaves por_n high. The steps are 25 ps with RF
 and under about 5 ns in the gap. The figures below are from one run a corner of `make rf-gap` on
-the commit of run J (extracted core, other blocks as schematics); the three runs took 1,654
-CPU-s, alongside run J.
+the product files of run O (extracted core, other blocks as schematics); the three runs took
+1,114 s of one thread together, taken from the times of their files.
 
 | Figure | tt | slow | fast |
 |--------|----|------|------|
-| ride-through, RF lost to por_n's fall (us) | 0.355 | 0.449 | 0.278 |
-| rail when por_n falls (V) | 1.326 | 1.333 | 1.325 |
-| vout when por_n falls (V) | 1.172 | 1.148 | 1.186 |
-| vout at the second release (V) | 1.407 | 1.202 | 1.477 |
-| lowest vout from the second release (V) | 1.178 | 1.130 | 1.215 |
-| vout at the end, 7.6 us (V) | 1.196 | 1.182 | 1.215 |
+| ride-through, RF lost to por_n's fall (us) | 0.341 | 0.431 | 0.267 |
+| rail when por_n falls (V) | 1.326 | 1.336 | 1.324 |
+| vout when por_n falls (V) | 1.178 | 1.152 | 1.193 |
+| vout at the second release (V) | 1.351 | 1.176 | 1.444 |
+| lowest vout from the second release (V) | 1.208 | 1.101 | 1.233 |
+| vout at the end, 7.6 us (V) | 1.208 | 1.169 | 1.233 |
 
 With the RF lost the regulator holds vout and the rail falls at about 1 V/us until the POR
 resets. With the load off the pass stays on, and when the RF returns vout follows the rail up
 past the window, so at tt and fast the second release comes on the overshoot
-(1.407 and 1.477 V), the same cause as row vout_release; at slow it comes at 1.202 V, in the
+(1.351 and 1.444 V), the same cause as row vout_release; at slow it comes at 1.176 V, in the
 window. The miss is listed in `signoff/pending` (rf_gap_second_release) and as DR23 in
 doc/design_review.rst. Start-up attempt 5 (doc/attempts/ldo_startup_5.md, not taken) gave a
 second release at 1.157, 1.216 and 1.140 V.
 
 ## 6 CI time
 
-Run M (`bash .ci/run` on a clean clone of commit 6c1388d beside the shared folder, with an empty
-HOME, on this machine's 8 cores with nothing else running) took 1,742 s of wall time and 9,337 s of
-CPU (9,289 s user and 48 s system), pytest, the layout, the extraction and both configurations
-included. It exited 0, ended SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `leprect.toml`, with
-both planted faults caught and the lock item passed (2 of 2). Its product files are those of run K
-(8,538 CPU-s on commit 96c7b9d), so the difference of 9 % is the machine's: a chain run took
-218 s on average against 179 s. Run N, the same on commit 45bb2d1, whose later commits change
-docs only, took 1,567 s of wall time and 8,277 s of CPU (8,238 s user and 39 s system) with the
-same verdicts and the same table of values, so two runs of one design differ by 11 % here. The
-margin to 10,000 CPU-s is therefore 7 to 17 %. Start-up attempt 6,
-with twice the transistors in the whole-circuit benches, is estimated at 11,000 to 14,000 CPU-s
-(doc/failures.rst 2.40).
+Run O (`bash .ci/run` on a clean clone of commit c9c6faf beside the shared folder, with an empty
+HOME, on this machine's 8 cores) took 2,470 s of wall time and 12,712 s of CPU (12,658 s user and
+54 s system), pytest, the layout, the extraction and both configurations included. It exited 0,
+ended SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `leprect.toml` (21 of 24 rows, the three
+start rows of `signoff/pending` missed), with both planted faults caught and the lock item passed
+(2 of 2). It is not a measure of the budget: one to seven other ngspice runs shared the 8 cores
+with it for most of its length, and the benches' runs took 1.1 to 2 times as long as in
+run M. The mend of the regulator's loop does not make the benches dearer: two chain runs at tt
+(0 and -3 dBm, `signoff sim` chain, one thread) took 473 s of user time on commit c69b90f, the
+design of runs M and N, and 462 s on the product files of run O, run side by side under the same
+load. Run M (commit
+6c1388d, nothing else running) took 1,742 s of wall time and 9,337 s of CPU, and run N (commit
+45bb2d1, the same design) 1,567 s and 8,277 s, so two runs of one design differ by 11 % here and
+the margin to 10,000 CPU-s was 7 to 17 %.
 
-The CPU time of each bench in run M is taken as the sum of its runs' wall times (one ngspice
-thread a run), from the times of each run's files.
+The CPU time of each bench in run O is taken as the sum of its runs' wall times (one ngspice
+thread a run), from the times of each run's files; under the shared load these are upper bounds.
 
-| Bench | Runs | CPU (s) | Each (s) |
-|-------|------|---------|----------|
-| chain | 24 | 5,239 | 218 |
-| cold_start | 3 | 1,884 | 628 |
-| clamp | 3 | 622 | 207 |
-| model (transistor runs inside it) | 3 | about 310 | about 103 |
-| por | 63 | 282 | 4 |
-| pce_core (core.toml) | 3 | 207 | 69 |
-| pce | 3 | 162 | 54 |
-| brownout (1.1 V/us) | 3 | 113 | 38 |
-| ldo_step | 3 | 26 | 9 |
-| lim_loop | 12 | 12 | 1 |
-| ldo_loop | 6 | 8 | 1 |
-| bias_start (both events) | 3 | 5 | 2 |
-| iq | 1 | 3 | 3 |
+| Bench | Runs | Run O (s) | Each, run O (s) | Each, run M (s) |
+|-------|------|-----------|-----------------|-----------------|
+| chain | 24 | 8,126 | 339 | 218 |
+| cold_start | 3 | 2,462 | 821 | 628 |
+| clamp | 3 | 875 | 292 | 207 |
+| por | 63 | 540 | 9 | 4 |
+| model (transistor runs inside it) | 69 | 457 | 152 a corner | about 103 a corner |
+| pce_core (core.toml) | 3 | 205 | 68 | 69 |
+| pce | 3 | 182 | 61 | 54 |
+| brownout (1.1 V/us) | 3 | 162 | 54 | 38 |
+| ldo_loop | 6 | 43 | 7 | 1 |
+| ldo_step | 3 | 37 | 12 | 9 |
+| lim_loop | 12 | 14 | 1 | 1 |
+| bias_start (both events) | 3 | 7 | 2 | 2 |
+| iq | 1 | 5 | 5 | 3 |
 
-DRC took 53 s and the core's own row 77 s; the faults of `leprect.toml` took 166 s of wall time,
+DRC took 53 s and the core's own row 79 s; the faults of `leprect.toml` took 300 s of wall time,
 the divider fault's rebuild of the layout and extraction included, and the fault of `core.toml`
-10 s. On two cores the same work would take about 78 minutes of the 120 that CI allows.
+10 s. On two cores run M's work would take about 78 minutes of the 120 that CI allows.
