@@ -37,6 +37,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 gds:
 	python3 -m pip install -q --disable-pip-version-check gdstk
 	mkdir -p build/gds plots
+	rm -rf build/gds/devices
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > build/gds/devices.log 2>&1
 	python3 layout/core.py build/gds/core.gds
 	$(PYTHON_EXE) layout/plot.py build/gds/core.gds plots/core_layout.png 700

@@ -5,8 +5,9 @@
 * The 5T amplifier integrates the tap error on o1. Below the threshold o1
 * rests one lvt Vgs above the mirror diode, so the driver idles about 0.4 V
 * short of turn-on and a rail step reaches it through the coupling to vss.
-* The loop capacitors sit behind 1.5 Mohm, so o1 itself carries only about
-* 0.2 pF and the amplifier slews it within tens of ns on an RF return.
+* The loop capacitors sit behind 1.5 Mohm, so o1 itself carries only its
+* 42 fF high-frequency part, the driver's gate and its wiring, and the
+* amplifier slews it within tens of ns on an RF return.
 
 .subckt lim vrect vref ibl vss
 
@@ -53,12 +54,15 @@ xcinj ibl vrect sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF, 2 uA at 2 V/us
 xrz  o1 oc    vss sky130_fd_pr__res_xhigh_po w=0.35 l=240  $ 1.5 Mohm, zero below crossover; drawn as three 80 um units in series
 xcc1 oc vss   sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9  $ 650 fF, sets the slow loop
 xcc2 oc vrect sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1  $ 350 fF, bottom plate on vrect
-xcf1 o1 vss   sky130_fd_pr__cap_mim_m3_1 w=5    l=5     $ 52 fF, high-frequency part
-xcf2 o1 vrect sky130_fd_pr__cap_mim_m3_1 w=3.7  l=3.7   $ 29 fF, bottom plate on vrect
+xcf1 o1 vss   sky130_fd_pr__cap_mim_m3_1 w=3.5  l=3.5   $ 27 fF, high-frequency part; small, so o1 slews fast on an RF return
+xcf2 o1 vrect sky130_fd_pr__cap_mim_m3_1 w=2.6  l=2.6   $ 15 fF, bottom plate on vrect
 
 * ---------------------------------------------------------------- driver and shunt
 
-xmd   g     o1  vrect vrect sky130_fd_pr__pfet_01v8   w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 50 uA at 2 mA of shunt, fed from vrect
+* The driver's gate capacitance to the rail drags o1 up with a rising rail
+* and delays turn-on when RF returns to an idle limiter; L 0.3 keeps it
+* small and is the shortest the top-contacted generator cell takes.
+xmd   g     o1  vrect vrect sky130_fd_pr__pfet_01v8   w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 50 uA at 2 mA of shunt, fed from vrect
 xrpd  g     vss vss         sky130_fd_pr__res_xhigh_po w=0.35 l=80                                   $ 0.5 Mohm, bias-free pull-down
 xmdio g     g   vss   vss   sky130_fd_pr__nfet_01v8   w=1  l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ mirror input, 1/40 of the shunt
 xmsh  vrect g   vss   vss   sky130_fd_pr__nfet_01v8   w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ 2 mA near Vgs 1.1 V, L 0.5 for leakage

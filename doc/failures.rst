@@ -581,6 +581,30 @@ product's POR.
    aborts a run without the model-check override. The pull-up is 0.5 um
    wide.
 
+4.15 Driver late on an RF return at ss, -20 C, low RC
+   The clamp bench's event 2 at that crossing peaked at 1.967 V on the
+   extracted core (`signoff sim` of crossings.toml; 1.936 V at slow). With
+   the rail released just under the knee, o1 idles 0.48 V of the driver's Vsg
+   and the driver needs about 1.0 V there. As the rail rose at about
+   9 V/us, the driver's own gate capacitance (W 16, L 0.5) and o1's part on
+   vrect lifted o1 with it, the amplifier began only when the tap passed
+   vref at a 1.59 V rail, and it slewed o1 through about 0.3 V into 81 fF
+   of high-frequency capacitance while the rail rose another 0.3 V. The
+   driver is now L 0.3 and both high-frequency capacitors are halved (27
+   and 15 fF): 1.910 V at the crossing, 1.869, 1.880 and 1.851 V at the
+   corners, and lim_pm 57.9 degrees or more.
+
+4.16 Other ways to speed the driver
+   Tried on a copy of the clamp's event 2 at the crossing with the
+   extracted netlist edited (event 1 checked the same way): a tap
+   feed-forward of 100 fF gave 1.904 V, but its lead fired the shunt on
+   the +6 dBm start from a discharged rail, which then stood at 1.55 V
+   after 0.6 us; moving o1's part on vrect to vss did the same. A wider
+   driver was worse (1.981 V at W 32), its gate capacitance growing with
+   it, and a wider clamp diode as well (1.979 V). L 0.15 and L 0.25 gave
+   1.850 and 1.921 V, but the kit's generator contacts every other gate
+   from below at those lengths and LVS of the top-contacted row failed.
+
 5. Layout of the core
 =====================
 
@@ -647,6 +671,12 @@ product's POR.
    match tuned there: 48.76 % without and 48.42 % with the resistors, so the
    estimate costs 0.34 point. A first run read 46.76 and 48.42 %, because the
    match was rewritten between its two halves, and was discarded.
+
+5.12 Stale device cells
+   Redrawing the limiter's driver at a new length gave a cell whose
+   stripes the placement script could not find: Magic's `load` opened the
+   cell left in build/gds/devices by the last run and drew the new device
+   over the old. The gds target now empties that folder first.
 
 6. Benches
 ==========

@@ -37,7 +37,7 @@ device lim_pair   nfet_01v8_lvt {w 1   l 2   nf 10 botc 0}
 device lim_mirror pfet_01v8     {w 0.5 l 1   nf 10 botc 0}
 device lim_tail   nfet_01v8_lvt {w 2   l 2   nf 2  botc 0}
 device lim_clamp  nfet_01v8_lvt {w 5   l 0.5 nf 2  botc 0}
-device lim_driver pfet_01v8     {w 4   l 0.5 nf 4  botc 0}
+device lim_driver pfet_01v8     {w 4   l 0.3 nf 4  botc 0}
 device lim_sense  nfet_01v8     {w 1   l 0.5 nf 1  botc 0}
 device lim_shunt  nfet_01v8     {w 5   l 0.5 nf 8  botc 0}
 device lim_divider res_xhigh_po_0p35 {l 80 nx 10}
@@ -47,7 +47,7 @@ device mim_ff   cap_mim_m3_1 {w 4.85 l 4.85}
 device mim_inj  cap_mim_m3_1 {w 22.2 l 22.2}
 device mim_cc1  cap_mim_m3_1 {w 17.9 l 17.9}
 device mim_cc2  cap_mim_m3_1 {w 13.1 l 13.1}
-device mim_cf1  cap_mim_m3_1 {w 5    l 5}
-device mim_cf2  cap_mim_m3_1 {w 3.7  l 3.7}
+device mim_cf1  cap_mim_m3_1 {w 3.5  l 3.5}
+device mim_cf2  cap_mim_m3_1 {w 2.6  l 2.6}
 
 quit -noprompt
