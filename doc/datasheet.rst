@@ -126,7 +126,7 @@ limiter pair's drains swapped fail LVS.
 The POR holds por_n low until the rail passes its rising threshold and
 vout is above its own threshold, and resets only when the rail falls below
 its falling threshold, so a sag of vout under load does not drop por_n. The
-table gives the timing figures of run O at each corner.
+table gives the timing figures of run P at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ table gives the timing figures of run O at each corner.
    * - Release and regulation after RF on, chain, 0 dBm (us)
      - 0.172
      - 0.155
-     - 0.277
+     - 0.278
      - extracted layout
    * - POR rising threshold (V)
      - 1.429
@@ -163,13 +163,13 @@ table gives the timing figures of run O at each corner.
      - 1.193
      - schematic
    * - Ride-through: RF lost at 100 uA to por_n's fall, `make rf-gap` (us)
-     - 0.341
-     - 0.431
-     - 0.267
+     - 0.317
+     - 0.408
+     - 0.244
      - extracted layout
    * - vout at the release after a 5 us RF gap, `make rf-gap` (V)
      - 1.351
-     - 1.176
+     - 1.175
      - 1.444
      - extracted layout
 
@@ -182,7 +182,7 @@ output, as in the chain, releases and regulates at every corner. After an
 RF gap the released output is held for the ride-through above; when the
 RF returns after a longer gap, the second release comes on the same
 overshoot at typical and fast. The two rf-gap rows are from `make rf-gap`
-on the product files of run O, one run a corner, outside the sign-off run.
+on the product files of run P, one run a corner, outside the sign-off run.
 
 .. image:: ../plots/chain_startup.png
    :width: 480
@@ -194,14 +194,14 @@ vout, por_n and the load current after RF on.
    :width: 420
 
 The POR's release and reset on a 3 mV/us rail ramp, from the model bench's
-POR runs (schematic, records R2).
+POR runs (schematic, records R3).
 
 6. Quiescent current
 ====================
 
 The rail draws the quiescent current below at 1.45 V with no load, besides
-the rectifier's own leakage. The total is row iq of run O, a transient;
-the split comes from the model bench's DC runs at typical (records R2) and
+the rectifier's own leakage. The total is row iq of run P, a transient;
+the split comes from the model bench's DC runs at typical (records R3) and
 sums to 11.03 uA, 0.50 uA under the total.
 
 .. list-table::
@@ -219,14 +219,14 @@ sums to 11.03 uA, 0.50 uA under the total.
      - model bench, the clamp fitted to the DC sweep of the extracted core
    * - Total, row iq
      - 11.53
-     - run O, iq bench
+     - run P, iq bench
 
 7. Regulation
 =============
 
 vout falls with load because the OTA's gain is set to about 15 by its
 balance resistor, so that the systematic offset vanishes at 100 uA. The
-table gives vout of the regulator's schematic on a 1.45 V rail (records R2).
+table gives vout of the regulator's schematic on a 1.45 V rail (records R3).
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,7 @@ sets no row; the window holds from 10 uA up.
 PCE into a held 1.45 V rail comes from the rectifier table that the model
 bench takes from held-rail RF runs of the extracted core; the rail and vout
 come from the model fitted at each corner, with 12 kohm on vout (100 uA at
-1.2 V). Both are from records R2.
+1.2 V). Both are from records R3.
 
 .. list-table::
    :header-rows: 1
@@ -292,37 +292,37 @@ come from the model fitted at each corner, with 12 kohm on vout (100 uA at
      - 45.4
      - 39.1
      - 48.7
-     - 1.699
-     - 1.719
+     - 1.696
+     - 1.695
      - 1.198
      - 1.189
    * - 0
      - 48.2
      - 44.8
      - 50.1
-     - 1.707
-     - 1.728
+     - 1.704
+     - 1.703
      - 1.198
      - 1.189
    * - +3
      - 43.8
      - 42.0
      - 44.7
-     - 1.719
-     - 1.740
+     - 1.715
+     - 1.715
      - 1.198
      - 1.189
    * - +6
      - 36.6
      - 35.7
      - 37.1
-     - 1.735
-     - 1.759
+     - 1.731
+     - 1.733
      - 1.198
      - 1.189
 
 On the model, vout enters its window at -4.25 dBm (tt), -3.50 dBm (slow)
-and -4.75 dBm (fast). PCE at 0 dBm from the pce bench of run O, on the
+and -4.75 dBm (fast). PCE at 0 dBm from the pce bench of run P, on the
 transistors with a 1 ps step, is given in section 4.
 
 .. image:: ../plots/pce_power.png
@@ -379,7 +379,7 @@ The figures of the model and its agreement with the transistors follow.
 .. include:: datasheet_tables.rst
    :start-after: .. model-figures
 
-The records below run on the model fitted at each corner (records R2,
+The records below run on the model fitted at each corner (records R3,
 `make model-records`). The RF is lost for 100 us at 20 us with 100 uA
 behind por_n.
 
@@ -396,9 +396,9 @@ behind por_n.
      - 1.057, 1.132
      - 0.938, 1.237
    * - Reset after the RF is lost (us), rail (V)
-     - 20.292, 1.297
-     - 20.297, 1.308
-     - 20.282, 1.301
+     - 20.287, 1.296
+     - 20.296, 1.306
+     - 20.276, 1.298
    * - Second release after the RF returns (us), vout (V)
      - 120.518, 1.226
      - 120.507, 1.152
@@ -411,8 +411,8 @@ window: its POR releases once vout passes its fitted threshold of 1.117 V.
    :width: 420
 
 The model has no limiter dynamics, so its highest rail in a cold start is
-the clamp level (1.710 to 1.759 V at +6 dBm), while the transistors' rail
-overshoots to as much as 1.94 V at +6 dBm before the limiter settles (row
+the clamp level (1.718 to 1.733 V at +6 dBm), while the transistors' rail
+overshoots to as much as 1.88 V at +6 dBm before the limiter settles (row
 vrail_max). It has no
 RF ripple and no noise.
 
@@ -426,9 +426,10 @@ specification asks for one.
 12. Runs behind the figures
 ===========================
 
-Run O is `bash .ci/run` on a clean clone of commit c9c6faf with an empty
+Run P is `bash .ci/run` on a clean clone of commit 8745986 with an empty
 HOME, which runs pytest and `signoff run` on signoff/leprect.toml and
-signoff/core.toml; the later commits change documents only. Records R2 is
-`make model-records` on the product files of run O, which fits the model
-at each corner and runs the records on it, and writes the plots of
-sections 5 to 8 and 10. The chain plot comes from the main job (`make`).
+signoff/core.toml; the later commits change documents only. Records R3 is
+the recipe of `make model-records` run on the same product files, which
+fits the model at each corner and runs the records on it, and writes the
+plots of sections 5 to 8 and 10. The chain plot is run P's chain run at
+typical, drawn by leprect/plots.py.

@@ -362,8 +362,14 @@ its figures are in the README, section 4.
      - Over 20 slow mismatch samples the clamp's peak on the RF return
        reaches 1.9545 V, over the 1.95 V of the 1.8 V devices.
      - blocks function
-     - Open: not yet addressed.
-     - None yet.
+     - The limiter's driver was mended for DR34. Over 20 slow samples the
+       peak is now 1.864 to 1.891 V, and over 19 of 20 tt samples 1.853 to
+       1.881 V; tt sample 11 stopped on an ngspice error (a number out of
+       range in a power) and gave no figure. No row gates mismatch on the
+       clamp.
+     - One `signoff sim` run of the clamp at slow and tt with 20 mismatch
+       samples each, from a configuration outside the project that adds
+       that row; not in CI.
 
 The fourth review read start-up attempt 5 as measured on the extracted core
 (DR25 to DR27, from whole-circuit runs with the regulator's and POR's inner
@@ -412,8 +418,9 @@ rows had failed.
      - The limiter's shunt follows a falling rail slowly: 464 to 472 uA flow
        through it with the rail under 1.5 V in the cold start.
      - degrades function
-     - Open: the limiter's driver changes with its redraw (the clamp's
-       issue). In attempt 6 it still carried 451 to 465 uA.
+     - Open. In attempt 6 it still carried 451 to 465 uA. The driver mended
+       for DR34 turns the shunt on sooner and it carries 651 uA (tt) and
+       701 uA (slow), against 467 and 457 uA before (README, section 4.1).
      - cold_start's ishunt_low_ua at every corner.
    * - DR28
      - A ramp asked at 0.6 to 1.2 V/us needs more than the inrush bound.
@@ -465,9 +472,9 @@ rows had failed.
      - Rows model_vrect, model_vout and model_rail6 (`signoff sim` model at
        every corner on commit 74004c8).
 
-The last finding came from a later reading of the loop-gain bench.
+The last findings came from later readings of the benches.
 
-.. list-table:: Finding on the loop-gain bench
+.. list-table:: Findings on the benches
    :header-rows: 1
    :widths: 6 30 12 30 22
 
@@ -482,3 +489,9 @@ The last finding came from a later reading of the loop-gain bench.
      - false pass
      - Loop opened at fb; pull-up mostly fixed; lag zero 230 kHz.
      - Row ldo_pm, both rails.
+   * - DR34
+     - The clamp bench never ran at the crossings; at ss, -20 C, low RC
+       the +6 dBm return peaked at 1.967 V.
+     - blocks a row
+     - Driver L 0.3; o1's high-frequency capacitors halved.
+     - Row vrail_max in crossings.toml.

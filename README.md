@@ -31,7 +31,7 @@ over the corners, start-up and reset timing, the quiescent budget, the layout an
 ## 1 Results
 
 The table gives every row as the last whole sign-off run measured it: `bash .ci/run` on a clean
-clone with an empty HOME (run O, section 6), which drew and extracted the core and ran `signoff run` on
+clone with an empty HOME (run P, section 6), which drew and extracted the core and ran `signoff run` on
 `signoff/core.toml` and `signoff/leprect.toml`. In every row of `leprect.toml` the core (rect and
 lim) is the extracted layout, as Magic extracts it with capacitance only and with each
 transistor's fingers merged into one device (`make extract`); bias, ldo and por are schematics,
@@ -52,50 +52,51 @@ held by the limiter.
 | Row | Limit | tt | slow | fast | Status |
 |-----|-------|----|------|------|--------|
 | start_tt, release and regulation after RF on (us) | <= 1.5 | 0.172 | | | met |
-| start (us) | <= 1.5 | 0.172 | 0.155 | 0.277 | met |
+| start (us) | <= 1.5 | 0.172 | 0.155 | 0.278 | met |
 | pce at 0 dBm into 1.45 V (%) | >= 18 | 48.58 | 45.32 | 49.90 | met |
-| vrail_max at +6 dBm, no load, both events (V) | <= 1.95 | 1.929 | 1.936 | 1.918 | met |
-| lim_pm, 10 uA to 2 mA (deg) | >= 50 | 59.7 to 96.5 | 64.7 to 99.8 | 61.8 to 93.2 | met |
-| vout at 100 uA, 0 dBm (V) | 1.152 to 1.248 | 1.200 | 1.181 | 1.217 | met |
-| vout_mismatch, 20 samples (V) | 1.152 to 1.248 | | 1.154 to 1.199 | | met |
-| undershoot, 10 to 100 uA step (mV) | <= 200 | 107.3 | 138.5 | 98.4 | met |
-| ldo_pm at 0 / 100 uA (deg) | >= 50 | 56.5 / 53.9 | 58.7 / 53.9 | 83.5 / 56.4 | met |
+| vrail_max at +6 dBm, no load, both events (V) | <= 1.95 | 1.869 | 1.880 | 1.851 | met |
+| lim_pm, 10 uA to 2 mA (deg) | >= 50 | 61.2 to 97.7 | 64.5 to 100.9 | 65.1 to 94.3 | met |
+| vout at 100 uA, 0 dBm (V) | 1.152 to 1.248 | 1.199 | 1.180 | 1.216 | met |
+| vout_mismatch, 20 samples (V) | 1.152 to 1.248 | | 1.154 to 1.198 | | met |
+| undershoot, 10 to 100 uA step (mV) | <= 200 | 107.2 | 138.3 | 98.3 | met |
+| ldo_pm at 0 / 100 uA (deg) | >= 50 | 56.5 / 54.3 | 58.7 / 54.3 | 83.3 / 56.8 | met |
 | por_release (V) | 1.35 to 1.45 | 1.429 | 1.428 | 1.433 | met |
 | por_hyst (mV) | >= 50 | 54.6 | 55.4 | 53.8 | met |
 | por_release_mismatch, 20 samples a corner (V) | 1.35 to 1.45 | 1.423 to 1.438 | 1.421 to 1.438 | 1.428 to 1.442 | met |
 | por_hyst_mismatch, 20 samples a corner (mV) | >= 50 | 54.0 to 56.1 | 54.6 to 56.3 | 53.1 to 54.8 | met |
 | bias_start, reference 1 us after a 1 us ramp / after a 10 us dip to 0.5 V (uA) | >= 0.1 | 0.250 / 0.273 | 0.195 / 0.222 | 0.365 / 0.349 | met |
 | iq at 1.45 V (uA) | <= 12 | 11.53 | | | met |
-| model_vrect, model against transistors, rail at 0 dBm and 100 uA (%) | <= 5 | 0.21 | 0.04 | 0.51 | met (model) |
+| model_vrect, model against transistors, rail at 0 dBm and 100 uA (%) | <= 5 | 0.04 | 0.27 | 0.37 | met (model) |
 | pce_stretch (%) | >= 28 | 48.58 | | | met (stretch) |
-| vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.198 | | | met (stretch) |
+| vout_m3dbm at -3 dBm (V) | 1.152 to 1.248 | 1.196 | | | met (stretch) |
 | vout_release, vout at the POR release from 0 V (V) | 1.152 to 1.248 | 1.363 | no release in 4 us | 1.348 | **missed** after six recorded attempts (doc/attempts/ldo_startup_*.md), pending |
 | vout_peak, highest vout in the chain (V) | <= 1.248 | 1.259 | 1.237 | 1.312 | **missed** at tt and fast after six recorded attempts, pending |
-| vout_dip, lowest vout in the chain after the release (V) | >= 1.0 | 1.191 | 1.162 | 1.217 | met |
-| vout_end, vout at the end of the 0 dBm cold start (V) | 1.152 to 1.248 | 1.167 | 0.035 (no release) | 1.211 | **missed** at slow, pending |
+| vout_dip, lowest vout in the chain after the release (V) | >= 1.0 | 1.189 | 1.160 | 1.216 | met |
+| vout_end, vout at the end of the 0 dBm cold start (V) | 1.152 to 1.248 | 1.166 | 0.034 (no release) | 1.211 | **missed** at slow, pending |
 | vout_10ua, vout at 10 uA before the load step (V) | 1.152 to 1.248 | 1.225 | 1.221 | 1.245 | met |
 | brownout, lowest vout on a 1.1 V/us fall until por_n falls (V) | >= 1.152 | 1.180 | 1.164 | 1.193 | met |
 | model_vout, model's vout 9 to 10 us into its 0 dBm cold start (V) | 1.152 to 1.248 | 1.198 | 1.188 | 1.210 | met (model) |
-| model_rail6, model's highest rail in its +6 dBm cold start (V) | <= 1.95 | 1.735 | 1.710 | 1.759 | met (model) |
+| model_rail6, model's highest rail in its +6 dBm cold start (V) | <= 1.95 | 1.731 | 1.718 | 1.733 | met (model) |
 
 The drawn core's own configuration gives the figures below, on Magic's extracted netlist of the
-core alone, in run O (the same as in runs H and J).
+core alone, in run P.
 
 | Check or row | Limit | tt | slow | fast | Status |
 |--------------|-------|----|------|------|--------|
 | DRC, Magic and KLayout | no error | | | | passed |
 | LVS, netgen | match | | | | passed |
 | pce_core, match and core alone at 0 dBm into 1.45 V (%) | >= 18 | 48.76 | 45.38 | 50.18 | met |
-| area (um2), wiring capacitance (fF) | | 86,185, 6,063 | | | recorded |
+| area (um2), wiring capacitance (fF) | | 86,185, 6,060 | | | recorded |
 | layout fault (limiter pair's drains swapped) | caught | | | | caught by LVS |
 
 The circuit faults of `leprect.toml` are both caught: the POR's hysteresis resistor at a tenth of
 its value fails row por_hyst, and one unit left out of the limiter's divider, in the schematic and
 the layout alike, fails row model_rail6 (the model's +6 dBm rail), while model_vrect still passes
-on the refitted model. The chain's start-up at tt, from the main job (`make`) on the present
-design, is plotted in `plots/chain_startup.png`, the 0 dBm cold start at tt from run D in
+on the refitted model. The chain's start-up at tt, run P's chain run at tt drawn by
+`leprect/plots.py` (the main job, `make`, runs and draws the same), is plotted in
+`plots/chain_startup.png`, the 0 dBm cold start at tt from run D in
 `plots/cold_start_tt.png` (run D predates the bias start-up of design review DR21; the
-cold-start figures of run O are in section 4.1), and the layout in `plots/core_layout.png`.
+cold-start figures of run P are in section 4.1), and the layout in `plots/core_layout.png`.
 
 ## 2 Set-up and use
 
@@ -149,33 +150,35 @@ The design review's findings, their fixes and their coverage are in `doc/design_
 
 The runs below cover the findings of the review of the layout, start-up and model plan (DR12 to
 DR17), those of the review of the start sequence that the present design answers (DR20, DR21,
-DR23), the loop-gain finding DR33, and repeat two of the first review's runs on the extracted
-core. "Run O" is the clean-clone CI run of section 1; the make targets were run once on the
-product files of the same commit.
+DR23), the bench findings DR33 and DR34, and repeat two of the first review's runs on the
+extracted core. "Run P" is the clean-clone CI run of section 1; the make targets were run once on
+the product files of the same commit.
 
 | Finding | Figure | tt | slow | fast | Run |
 |---------|--------|----|------|------|-----|
-| DR12 | vout at the POR release, 0 dBm cold start from 0 V (V) | 1.363 | no release in 4 us | 1.348 | run O, cold_start (row vout_release) |
-| DR12 | highest vout in the 0 dBm chain (V) | 1.259 | 1.237 | 1.312 | run O, chain (row vout_peak) |
-| DR12 | highest vout in the chain at +3 / +6 dBm (V) | 1.266 / 1.277 | 1.244 / 1.249 | 1.318 / 1.336 | `make range` (section 5.1) |
-| DR12, DR33 | ldo_pm at 0 / 100 uA, the lower of the two rails (deg) | 56.5 / 53.9 | 58.7 / 53.9 | 83.5 / 56.4 | run O, ldo_loop |
-| DR33 | ldo_pm at 100 uA, rail held at vdd / held by the limiter (deg) | 55.9 / 53.9 | 56.0 / 53.9 | 59.1 / 56.4 | run O, ldo_loop |
-| DR33 | crossover at 100 uA, rail held by the limiter (MHz) | 1.51 | 1.17 | 1.56 | run O, ldo_loop |
-| DR4 A, DR12 | highest shunt current below a 1.5 V rail, 0 dBm cold start (uA) | 467 | 457 | 0.001 | run O, cold_start (doc/failures.rst 2.16) |
-| DR4 | highest rail in the 0 dBm cold start (V) | 1.659 | 1.654 | 1.726 | run O, cold_start |
-| DR4 | rail at which the bias reference passes 0.1 uA, cold start (V) | 1.305 | 1.339 | 1.267 | run O, cold_start |
-| DR4 C | shunt current / shunt gate at a 1.45 V rail (uA / mV) | | | 0.00015 / 0.32 | `make dr-lim-leak` on the extracted core, commit of run J (the core and its bench have not changed since) |
-| DR13 | lim_pm at 10 uA, shunt current from the core's vrect pin (deg) | 59.7 | 64.7 | 61.8 | run O, lim_loop |
+| DR12 | vout at the POR release, 0 dBm cold start from 0 V (V) | 1.363 | no release in 4 us | 1.348 | run P, cold_start (row vout_release) |
+| DR12 | highest vout in the 0 dBm chain (V) | 1.259 | 1.237 | 1.312 | run P, chain (row vout_peak) |
+| DR12 | highest vout in the chain at +3 / +6 dBm (V) | 1.266 / 1.271 | 1.242 / 1.244 | 1.318 / 1.332 | `make range` (section 5.1) |
+| DR12, DR33 | ldo_pm at 0 / 100 uA, the lower of the two rails (deg) | 56.5 / 54.3 | 58.7 / 54.3 | 83.3 / 56.8 | run P, ldo_loop |
+| DR33 | ldo_pm at 100 uA, rail held at vdd / held by the limiter (deg) | 55.9 / 54.3 | 56.0 / 54.3 | 59.1 / 56.8 | run P, ldo_loop |
+| DR33 | crossover at 100 uA, rail held by the limiter (MHz) | 1.52 | 1.18 | 1.58 | run P, ldo_loop |
+| DR34 | highest rail at +6 dBm, both events of the clamp bench (V) | 1.869 | 1.880 | 1.851 | run P, clamp (row vrail_max); 1.910 V at ss, -20 C, low RC in `make crossings` (section 5.2) |
+| DR24 | highest rail over 20 mismatch samples of the clamp bench (V) | 1.853 to 1.881 (19 samples) | 1.864 to 1.891 | | `signoff sim` clamp with 20 samples, a configuration outside the project (design review DR24) |
+| DR4 A, DR12, DR27 | highest shunt current below a 1.5 V rail, 0 dBm cold start (uA) | 651 | 701 | 2.4 | run P, cold_start (doc/failures.rst 2.16) |
+| DR4 | highest rail in the 0 dBm cold start (V) | 1.637 | 1.611 | 1.674 | run P, cold_start |
+| DR4 | rail at which the bias reference passes 0.1 uA, cold start (V) | 1.305 | 1.339 | 1.266 | run P, cold_start |
+| DR4 C | shunt current / shunt gate at a 1.45 V rail (uA / mV) | | | 0.00017 / 5.3 | `signoff sim` lim_leak at fast, the recipe of `make dr-lim-leak`, on run P's product files |
+| DR13 | lim_pm at 10 uA, shunt current from the core's vrect pin (deg) | 61.2 | 64.5 | 65.1 | run P, lim_loop |
 | DR13 | idle draw of the core at 1.45 V, subtracted in lim_loop (uA) | | 0.44 | | `signoff sim` lim_loop at slow, Magic's extracted core before the merge |
-| DR14 | LVS of the core with no well diodes | match | | | run O, `signoff/core.toml` |
-| DR15 | model against transistors, rail at 0 dBm and 100 uA (%) | 0.21 | 0.04 | 0.51 | run O, model (row model_vrect) |
-| DR15 | model's highest rail in its +6 dBm cold start (V) | 1.735 | 1.710 | 1.759 | run O, model (row model_rail6) |
-| DR16 | CPU time of run O, the clean-clone run of the present design, with other runs beside it (s) | 12,712 | | | run O (section 6; 9,337 in run M, alone) |
-| DR17, DR20 | rail when por_n falls at 1.1 V/us, 100 uA (V) | 1.309 | 1.305 | 1.316 | run O, brownout |
-| DR17, DR20 | lowest vout until por_n falls, 1.1 V/us (V) | 1.180 | 1.164 | 1.193 | run O, brownout (row brownout) |
-| DR21 | bias reference 1 us after a 10 us dip of the rail to 0.5 V (uA) | 0.273 | 0.222 | 0.349 | run O, bias_start (row bias_start) |
-| DR23 | vout at the second release after a 5 us RF gap at 100 uA (V) | 1.351 | 1.176 | 1.444 | `make rf-gap` (section 5.6), missed, pending |
-| DR23 | ride-through, RF lost at 100 uA to por_n's fall (us) | 0.341 | 0.431 | 0.267 | `make rf-gap` (section 5.6) |
+| DR14 | LVS of the core with no well diodes | match | | | run P, `signoff/core.toml` |
+| DR15 | model against transistors, rail at 0 dBm and 100 uA (%) | 0.04 | 0.27 | 0.37 | run P, model (row model_vrect) |
+| DR15 | model's highest rail in its +6 dBm cold start (V) | 1.731 | 1.718 | 1.733 | run P, model (row model_rail6) |
+| DR16 | CPU time of run P, the clean-clone run of the present design, alone on the machine (s) | 11,648 | | | run P (section 6; over the 10,000 of the budget, listed in signoff/pending) |
+| DR17, DR20 | rail when por_n falls at 1.1 V/us, 100 uA (V) | 1.309 | 1.305 | 1.316 | run P, brownout |
+| DR17, DR20 | lowest vout until por_n falls, 1.1 V/us (V) | 1.180 | 1.164 | 1.193 | run P, brownout (row brownout) |
+| DR21 | bias reference 1 us after a 10 us dip of the rail to 0.5 V (uA) | 0.273 | 0.222 | 0.349 | run P, bias_start (row bias_start) |
+| DR23 | vout at the second release after a 5 us RF gap at 100 uA (V) | 1.351 | 1.175 | 1.444 | `make rf-gap` (section 5.6), missed, pending |
+| DR23 | ride-through, RF lost at 100 uA to por_n's fall (us) | 0.317 | 0.408 | 0.244 | `make rf-gap` (section 5.6) |
 
 In the 0 dBm cold start the bias reference passes 0.1 uA at a rail of 1.27 to 1.34 V (1.44
 to 1.60 V in run H, before DR21). Why the shunt carries nothing below a 1.5 V rail at fast has
@@ -254,46 +257,49 @@ text says otherwise.
 
 `make range` runs the chain at 0, +3 and +6 dBm and a cold start from 0 V at +6 dBm, at each
 corner. Every chain run must release and regulate. The table is from one `make range` run on
-the product files of run O (extracted core, other blocks as schematics).
+the present design (extracted core, other blocks as schematics).
 
 | Run | Figure | tt | slow | fast |
 |-----|--------|----|------|------|
-| chain, 0 dBm | t_ready_us / vout_v (V) | 0.172 / 1.200 | 0.155 / 1.181 | 0.277 / 1.217 |
-| chain, 0 dBm | highest / lowest vout after the release (V) | 1.259 / 1.191 | 1.237 / 1.162 | 1.312 / 1.217 |
-| chain, 0 dBm | highest rail (V) | 1.778 | 1.781 | 1.774 |
-| chain, +3 dBm | t_ready_us / vout_v (V) | 0.159 / 1.200 | 0.127 / 1.182 | 0.267 / 1.217 |
-| chain, +3 dBm | highest / lowest vout after the release (V) | 1.266 / 1.190 | 1.244 / 1.162 | 1.318 / 1.217 |
-| chain, +3 dBm | highest rail (V) | 1.819 | 1.822 | 1.820 |
-| chain, +6 dBm | t_ready_us / vout_v (V) | 0.158 / 1.200 | 0.114 / 1.182 | 0.267 / 1.217 |
-| chain, +6 dBm | highest / lowest vout after the release (V) | 1.277 / 1.190 | 1.249 / 1.163 | 1.336 / 1.217 |
-| chain, +6 dBm | highest rail (V) | 1.864 | 1.869 | 1.862 |
-| cold start, +6 dBm, 4 us | vout at the release (V) | 1.381 | no release | 1.552 |
-| cold start, +6 dBm, 4 us | highest vout / rail (V) | 1.381 / 1.640 | 0.071 / 1.630 | 1.554 / 1.797 |
-| cold start, +6 dBm, 4 us | vout at 4 us (V) | 1.172 | 0.071 | 1.211 |
-| cold start, +6 dBm, 4 us | highest shunt current below a 1.5 V rail (uA) | 2,907 | 2,478 | 2,915 |
+| chain, 0 dBm | t_ready_us / vout_v (V) | 0.172 / 1.199 | 0.155 / 1.180 | 0.278 / 1.216 |
+| chain, 0 dBm | highest / lowest vout after the release (V) | 1.259 / 1.189 | 1.237 / 1.160 | 1.312 / 1.216 |
+| chain, 0 dBm | highest rail (V) | 1.734 | 1.739 | 1.725 |
+| chain, +3 dBm | t_ready_us / vout_v (V) | 0.153 / 1.199 | 0.128 / 1.181 | 0.260 / 1.217 |
+| chain, +3 dBm | highest / lowest vout after the release (V) | 1.266 / 1.190 | 1.242 / 1.161 | 1.318 / 1.216 |
+| chain, +3 dBm | highest rail (V) | 1.769 | 1.775 | 1.763 |
+| chain, +6 dBm | t_ready_us / vout_v (V) | 0.151 / 1.200 | 0.117 / 1.181 | 0.259 / 1.216 |
+| chain, +6 dBm | highest / lowest vout after the release (V) | 1.271 / 1.190 | 1.244 / 1.162 | 1.332 / 1.216 |
+| chain, +6 dBm | highest rail (V) | 1.810 | 1.818 | 1.800 |
+| cold start, +6 dBm, 4 us | vout at the release (V) | 1.380 | no release | 1.546 |
+| cold start, +6 dBm, 4 us | highest vout / rail (V) | 1.380 / 1.619 | 0.067 / 1.613 | 1.548 / 1.720 |
+| cold start, +6 dBm, 4 us | vout at 4 us (V) | 1.171 | 0.067 | 1.211 |
+| cold start, +6 dBm, 4 us | highest shunt current below a 1.5 V rail (uA) | 2,649 | 2,540 | 2,744 |
 
 Every chain releases and regulates. The chain's highest vout misses at tt and fast at every
-power, as in row vout_peak, and at slow at +6 dBm (1.249 V). The +6 dBm cold start misses: por_n
-waits for vout (its hold inverter runs from the rail, doc/failures.rst 3.11), but the regulator
-turns the pass on late and hard, vout overshoots to 1.38 V (tt) and 1.55 V (fast), and the
-release comes on the overshoot. At slow the regulator has not brought vout past 0.07 V by 4 us.
-The misses stand in `signoff/pending` (cold_start_6dbm, vout_peak).
+power, as in row vout_peak; at slow it holds at every power. The +6 dBm cold start misses:
+por_n waits for vout (its hold inverter runs from the rail, doc/failures.rst 3.11), but the
+regulator turns the pass on late and hard, vout overshoots to 1.38 V (tt) and 1.55 V (fast),
+and the release comes on the overshoot. At slow the regulator has not brought vout past 0.07 V
+by 4 us. The misses stand in `signoff/pending` (cold_start_6dbm, vout_peak).
 
 ### 5.2 Crossings
 
 `make crossings` runs `crossings/crossings.toml`, each block's shortest benches at the crossings
 that the ranges allow: ss at -20 C with low R and C, ff at 85 C on a 1.45 V rail with high R and
-C, and tt at -20 C and 85 C. The table is from one `make crossings` run on the product files
-of run O. It ends SIGNOFF PASS, with every row met at every crossing.
+C, and tt at -20 C and 85 C. The table is from one run of it on the present design (the core
+extracted). It ends SIGNOFF PASS, with every row met at every crossing. The clamp bench and its
+row vrail_max joined the configuration when the limiter's driver proved too slow there: on the
+design of run O the clamp peaked at 1.967 V at ss, -20 C, low R and C (doc/failures.rst 4.15).
 
 | Row | Limit | ss, -20 C, low RC | ff, 85 C, 1.45 V, high RC | tt, -20 C | tt, 85 C |
 |-----|-------|------|------|------|------|
-| pce (%) | >= 18 | 45.11 | 50.12 | 47.03 | 48.92 |
-| lim_pm, 10 uA / 2 mA (deg) | >= 50 | 57.6 / 94.5 | 66.0 / 98.6 | 62.2 / 97.6 | 60.4 / 95.8 |
+| pce (%) | >= 18 | 45.11 | 50.12 | 47.04 | 48.92 |
+| vrail_max at +6 dBm, both events (V) | <= 1.95 | 1.910 | 1.826 | 1.878 | 1.854 |
+| lim_pm, 10 uA / 2 mA (deg) | >= 50 | 57.9 / 95.3 | 69.1 / 99.9 | 62.7 / 98.8 | 62.7 / 97.0 |
 | bias_start (uA) | >= 0.1 | 0.265 | 0.246 | 0.219 | 0.289 |
-| undershoot (mV) | <= 200 | 153.4 | 98.7 | 123.0 | 101.3 |
-| vout_10ua (V) | 1.152 to 1.248 | 1.2308 | 1.2345 | 1.2212 | 1.2325 |
-| ldo_pm at 0 / 100 uA, the lower of the two rails (deg) | >= 50 | 59.9 / 50.5 | 82.8 / 61.0 | 58.4 / 51.4 | 58.3 / 56.9 |
+| undershoot (mV) | <= 200 | 153.4 | 98.6 | 122.9 | 101.2 |
+| vout_10ua (V) | 1.152 to 1.248 | 1.2307 | 1.2344 | 1.2212 | 1.2325 |
+| ldo_pm at 0 / 100 uA, the lower of the two rails (deg) | >= 50 | 59.9 / 50.8 | 82.8 / 61.2 | 58.4 / 51.8 | 58.3 / 57.0 |
 | por_release (V) | 1.35 to 1.45 | 1.4281 | 1.4332 | 1.4283 | 1.4304 |
 | por_hyst (mV) | >= 50 | 54.8 | 54.6 | 55.1 | 54.0 |
 
@@ -302,16 +308,16 @@ of run O. It ends SIGNOFF PASS, with every row met at every crossing.
 `make stress` runs the +6 dBm start from a discharged rail of the clamp bench (its event 1,
 0.6 us) with every transistor terminal of rect and lim saved, and `leprect/stress.py` prints the
 largest |Vgs|, |Vgd| and |Vds| that any of the 18 transistors sees. Every one stays within the
-1.95 V of the 1.8 V devices. The table is from one `make stress` run on the product files of
-run O (extracted core; the regulator, a schematic, carries no load in this bench). The RF return
+1.95 V of the 1.8 V devices. The table is from one `make stress` run on the present design
+(extracted core; the regulator, a schematic, carries no load in this bench). The RF return
 of the clamp bench's event 2 lifts the rail, and with it the shunt's Vds, to vrail_max
 (section 1).
 
 | Corner | largest Vgs (V) | largest Vgd (V) | largest Vds (V) |
 |--------|-----------------|-----------------|-----------------|
-| tt | 1.264 (stage 2 nfet) | 1.668 (stage 1 nfet) | 1.602 (shunt) |
-| slow | 1.296 (stage 2 nfet) | 1.694 (stage 1 nfet) | 1.573 (shunt) |
-| fast | 1.309 (stage 2 pfet) | 1.703 (stage 1 nfet) | 1.797 (shunt) |
+| tt | 1.245 (stage 2 nfet) | 1.661 (stage 1 nfet) | 1.572 (shunt) |
+| slow | 1.290 (stage 1 nfet) | 1.692 (stage 1 nfet) | 1.565 (shunt) |
+| fast | 1.277 (stage 2 pfet) | 1.681 (stage 1 nfet) | 1.718 (shunt) |
 
 ### 5.4 Brown-out
 
@@ -350,62 +356,63 @@ behind por_n, runs to 1.1 us, takes the RF away at the antenna (the envelope fal
 10 ns) for 5 us, brings it back and runs 1.5 us more. The ride-through runs from the loss of the
 RF to por_n's fall: the longest gap at 100 uA that leaves por_n high. The steps are 25 ps with RF
 and under about 5 ns in the gap. The figures below are from one run a corner of `make rf-gap` on
-the product files of run O (extracted core, other blocks as schematics); the three runs took
-1,114 s of one thread together, taken from the times of their files.
+the present design (extracted core, other blocks as schematics). The ride-through is about
+0.02 us shorter than on the design of run O (0.341, 0.431 and 0.267 us); the mended limiter
+also holds the chain's 0 dBm rail lower (1.734 V against 1.778 V at its highest at tt).
 
 | Figure | tt | slow | fast |
 |--------|----|------|------|
-| ride-through, RF lost to por_n's fall (us) | 0.341 | 0.431 | 0.267 |
-| rail when por_n falls (V) | 1.326 | 1.336 | 1.324 |
+| ride-through, RF lost to por_n's fall (us) | 0.317 | 0.408 | 0.244 |
+| rail when por_n falls (V) | 1.324 | 1.334 | 1.322 |
 | vout when por_n falls (V) | 1.178 | 1.152 | 1.193 |
-| vout at the second release (V) | 1.351 | 1.176 | 1.444 |
-| lowest vout from the second release (V) | 1.208 | 1.101 | 1.233 |
-| vout at the end, 7.6 us (V) | 1.208 | 1.169 | 1.233 |
+| vout at the second release (V) | 1.351 | 1.175 | 1.444 |
+| lowest vout from the second release (V) | 1.208 | 1.099 | 1.233 |
+| vout at the end, 7.6 us (V) | 1.208 | 1.168 | 1.233 |
 
 With the RF lost the regulator holds vout and the rail falls at about 1 V/us until the POR
 resets. With the load off the pass stays on, and when the RF returns vout follows the rail up
 past the window, so at tt and fast the second release comes on the overshoot
-(1.351 and 1.444 V), the same cause as row vout_release; at slow it comes at 1.176 V, in the
+(1.351 and 1.444 V), the same cause as row vout_release; at slow it comes at 1.175 V, in the
 window. The miss is listed in `signoff/pending` (rf_gap_second_release) and as DR23 in
 doc/design_review.rst. Start-up attempt 5 (doc/attempts/ldo_startup_5.md, not taken) gave a
 second release at 1.157, 1.216 and 1.140 V.
 
 ## 6 CI time
 
-Run O (`bash .ci/run` on a clean clone of commit c9c6faf beside the shared folder, with an empty
-HOME, on this machine's 8 cores) took 2,470 s of wall time and 12,712 s of CPU (12,658 s user and
-54 s system), pytest, the layout, the extraction and both configurations included. It exited 0,
-ended SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `leprect.toml` (21 of 24 rows, the three
-start rows of `signoff/pending` missed), with both planted faults caught and the lock item passed
-(2 of 2). It is not a measure of the budget: one to seven other ngspice runs shared the 8 cores
-with it for most of its length, and the benches' runs took 1.1 to 2 times as long as in
-run M. The mend of the regulator's loop does not make the benches dearer: two chain runs at tt
-(0 and -3 dBm, `signoff sim` chain, one thread) took 473 s of user time on commit c69b90f, the
-design of runs M and N, and 462 s on the product files of run O, run side by side under the same
-load. Run M (commit
-6c1388d, nothing else running) took 1,742 s of wall time and 9,337 s of CPU, and run N (commit
-45bb2d1, the same design) 1,567 s and 8,277 s, so two runs of one design differ by 11 % here and
-the margin to 10,000 CPU-s was 7 to 17 %.
+Run P (`bash .ci/run` on a clean clone of commit 8745986 beside the shared folder, with an empty
+HOME, on this machine's 8 cores with nothing else running) took 2,126 s of wall time and 11,648 s
+of CPU (11,598 s user and 50 s system), pytest, the layout, the extraction and both
+configurations included. It exited 0, ended SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for
+`leprect.toml` (21 of 24 rows, the three start rows of `signoff/pending` missed), with both
+planted faults caught and the lock items passed (1 of 1 and 2 of 2). Its CPU time is over the
+budget of 10,000 CPU-s, and the excess stands in `signoff/pending` (ci_cpu_time). Against run M
+(commit 6c1388d, 9,337 CPU-s, the design before the regulator's and the limiter's mends), the
+chain's runs took 29 % longer and the cold starts and clamp runs 14 and 16 % longer, while pce
+and brownout took the same time; the cause has not been traced. Two chain runs at tt, side by
+side under one load, took 473 s of user time on the design before the regulator's mend and 462 s
+after it. Run O, of commit c9c6faf, ran with one to seven other ngspice runs beside it and took
+12,712 CPU-s, which is no budget figure. On two cores run P's work would take about 97 minutes
+of the 120 that CI allows.
 
-The CPU time of each bench in run O is taken as the sum of its runs' wall times (one ngspice
-thread a run), from the times of each run's files; under the shared load these are upper bounds.
+The CPU time of each bench in run P is taken as the sum of its runs' wall times (one ngspice
+thread a run), from the times of each run's files.
 
-| Bench | Runs | Run O (s) | Each, run O (s) | Each, run M (s) |
+| Bench | Runs | Run P (s) | Each, run P (s) | Each, run M (s) |
 |-------|------|-----------|-----------------|-----------------|
-| chain | 24 | 8,126 | 339 | 218 |
-| cold_start | 3 | 2,462 | 821 | 628 |
-| clamp | 3 | 875 | 292 | 207 |
-| por | 63 | 540 | 9 | 4 |
-| model (transistor runs inside it) | 69 | 457 | 152 a corner | about 103 a corner |
-| pce_core (core.toml) | 3 | 205 | 68 | 69 |
-| pce | 3 | 182 | 61 | 54 |
-| brownout (1.1 V/us) | 3 | 162 | 54 | 38 |
-| ldo_loop | 6 | 43 | 7 | 1 |
-| ldo_step | 3 | 37 | 12 | 9 |
-| lim_loop | 12 | 14 | 1 | 1 |
+| chain | 24 | 6,766 | 282 | 218 |
+| cold_start | 3 | 2,140 | 713 | 628 |
+| clamp | 3 | 719 | 240 | 207 |
+| model (transistor runs inside it) | 70 | 430 | 143 a corner | about 103 a corner |
+| por | 63 | 381 | 6 | 4 |
+| pce_core (core.toml) | 3 | 232 | 77 | 69 |
+| pce | 3 | 159 | 53 | 54 |
+| brownout (1.1 V/us) | 3 | 117 | 39 | 38 |
+| ldo_step | 3 | 43 | 14 | 9 |
+| ldo_loop | 6 | 30 | 5 | 1 |
+| lim_loop | 12 | 11 | 1 | 1 |
 | bias_start (both events) | 3 | 7 | 2 | 2 |
-| iq | 1 | 5 | 5 | 3 |
+| iq | 1 | 6 | 6 | 3 |
 
-DRC took 53 s and the core's own row 79 s; the faults of `leprect.toml` took 300 s of wall time,
+DRC took 63 s and the core's own row 92 s; the faults of `leprect.toml` took 256 s of wall time,
 the divider fault's rebuild of the layout and extraction included, and the fault of `core.toml`
-10 s. On two cores run M's work would take about 78 minutes of the 120 that CI allows.
+10 s.
