@@ -9,7 +9,9 @@ leprect powers the always-on domain of a battery-free microcontroller in
 SKY130 from 0 to +6 dBm of available power at 2.4 GHz. A lumped L-match
 feeds a two-stage, fully differential, cross-coupled bridge rectifier with
 MIM coupling capacitors and 100 pF of rail storage. A referenced shunt
-limiter holds the rail (vrect) below the 1.95 V limit of the 1.8 V devices,
+limiter holds the rail (vrect) below the 1.95 V limit of the 1.8 V devices
+at the sign-off corners and at the crossings of the ranges (with mismatch,
+20 samples at slow and 19 at typical have been run, the highest at 1.891 V),
 a PMOS-pass regulator with a five-transistor OTA and a source follower gives
 1.2 V on a 200 pF on-chip output, and a power-on reset (POR) releases the
 load once the rail and the output are both up. A beta-multiplier bias feeds

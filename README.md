@@ -4,9 +4,11 @@ leprect is the RF power front end of a battery-free microcontroller in SKY130. I
 +6 dBm of available 2.4 GHz power from a 100 ohm differential dipole, through a lumped L-match,
 and holds the chip's always-on domain at 1.2 V and 100 uA. A two-stage, fully differential,
 cross-coupled bridge rectifier charges a 100 pF storage rail, a referenced shunt limiter keeps
-the rail below the 1.95 V limit of the 1.8 V devices, a PMOS-pass LDO regulates it to 1.2 V, and
-a power-on reset (POR) releases the load once the rail and the output are both up. A
-beta-multiplier bias feeds every amplifier, and the 0.6 V reference arrives through 10 kohm.
+the rail below the 1.95 V limit of the 1.8 V devices at the sign-off corners and at the crossings
+of the ranges (with mismatch, 20 samples at slow and 19 at typical have been run, the highest at
+1.891 V), a PMOS-pass LDO regulates it to 1.2 V, and a power-on reset (POR) releases the load
+once the rail and the output are both up. A beta-multiplier bias feeds every amplifier, and the
+0.6 V reference arrives through 10 kohm.
 
 ```
  100 ohm  +------+  rfp  +----------------- core ------------------+
