@@ -418,3 +418,7 @@ thread a run), from the times of each run's files.
 DRC took 63 s and the core's own row 92 s; the faults of `leprect.toml` took 256 s of wall time,
 the divider fault's rebuild of the layout and extraction included, and the fault of `core.toml`
 10 s.
+
+Run Q, the same on commit 8283b12 (documents changed since run P), took 2,259 s of wall time and
+12,103 s of CPU (12,048 s user and 54 s system), exited 0 with the same verdicts, and wrote the
+same values as run P to every row.
